@@ -1,0 +1,23 @@
+.PHONY: all rtl test
+
+all: rtl
+
+rtl: build/brolift_cosim.vvp
+
+build/brolift_cosim.vvp: benches/cosim/brolift_cosim.sv rtl/brolift_logic.sv rtl/brolift_start_coeffs.svh
+	mkdir -p build
+	iverilog -g2012 -I rtl -s brolift_cosim -o $@ benches/cosim/brolift_cosim.sv rtl/brolift_logic.sv
+
+test:
+	python3 -m pytest -q tests
+
+# TRANSISTOR SINE AT TT
+SINE_RUN = build/signoff/brolift.sim.adc_sine/spec/adc_sine/tt
+
+.PHONY: sine signoff
+sine: rtl
+	signoff sim signoff/brolift.toml adc_sine --corner tt
+	python3 scripts/plot_spectrum.py $(SINE_RUN)/codes.txt doc/plots/adc_sine_spectrum.png
+
+signoff: rtl
+	signoff run signoff/brolift.toml

@@ -1,0 +1,19 @@
+Brolift supply current in power-down
+
+.include benches/converter.inc
+
+* INPUT AND CONTROLS
+* PD high for the whole run with the clocks running, input at a large differential value.
+Vip vinp_src 0 1.2
+Vin vinn_src 0 0.6
+Vpd pd_src 0 {vdd}
+Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
+
+.control
+set num_threads=1
+tran 0.5n 3u
+meas tran iavg avg i(vdda) from=2u to=3u
+let ipd = -iavg*1e6
+echo "ipd_ua = $&ipd"
+.endc
+.end

@@ -1,0 +1,46 @@
+.subckt brolift_bootstrap vin b1 b2 b3 b4 b5 b6 b7 c8 c4 c2 c1 c0 trk pd vdda vssa
+
+* ENABLE
+XMe1 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+XMe2 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMe3 onb trk onb_x vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND, series pull-down
+XMe4 onb_x pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND, series pull-down
+XMe5 onb trk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
+XMe6 onb pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
+XMe7 on onb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, drives the pump switches
+XMe8 on onb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+
+* PUMP
+* CB is charged to VDDA while the switch is off and then put between vin and the switch
+* gate. The n-wells of XMchg and XMtop sit on the top plate, the highest node.
+XCb0 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CB in five 0.1 pF pieces, 0.5 pF keeps the boosted Vgs near 0.85 VDDA
+XCb1 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CB in five 0.1 pF pieces, 0.5 pF keeps the boosted Vgs near 0.85 VDDA
+XCb2 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CB in five 0.1 pF pieces, 0.5 pF keeps the boosted Vgs near 0.85 VDDA
+XCb3 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CB in five 0.1 pF pieces, 0.5 pF keeps the boosted Vgs near 0.85 VDDA
+XCb4 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CB in five 0.1 pF pieces, 0.5 pF keeps the boosted Vgs near 0.85 VDDA
+XMchg vdda gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges CB, off once the gate rises with the top plate
+XMbot bot onb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the bottom plate at VSSA while off
+XMbin bot gate vin vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the bottom plate to vin
+XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the top plate to the gate, rise near 0.3 ns
+XMoff ctl gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XMtop off while the gate is low
+XMon ctl on bot vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns XMtop on from the bottom plate
+XMg1 gate onb gate_x vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges the gate
+XMg2 gate_x vdda vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the drain of XMg1 below VDDA
+XMg3 gate_x pd gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the gate off in PD
+
+* SWITCH LEGS
+* One leg a plate, sized with its capacitance, so the whole array tracks through
+* about 50 ohm with a constant Vgs.
+XMs_b1 b1 gate vin vssa sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 Cu
+XMs_b2 b2 gate vin vssa sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 Cu
+XMs_b3 b3 gate vin vssa sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 Cu
+XMs_b4 b4 gate vin vssa sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 Cu
+XMs_b5 b5 gate vin vssa sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 Cu
+XMs_b6 b6 gate vin vssa sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 Cu
+XMs_b7 b7 gate vin vssa sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 Cu
+XMs_c8 c8 gate vin vssa sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 8 Cu
+XMs_c4 c4 gate vin vssa sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ 4 Cu
+XMs_c2 c2 gate vin vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.18 as=0.18 pd=1.82 ps=1.82 $ 2 Cu
+XMs_c1 c1 gate vin vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 Cu
+XMs_c0 c0 gate vin vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 Cu
+.ends

@@ -1,0 +1,83 @@
+import subprocess
+
+import pytest
+
+from post_records import ROOT
+
+RTL = ROOT / "rtl" / "brolift_logic.sv"
+BENCH = ROOT / "tests" / "brolift_logic_tb.sv"
+
+
+def run_bench(folder, rtl_text=None):
+    rtl = RTL
+    if rtl_text is not None:
+        rtl = folder / "brolift_logic.sv"
+        rtl.write_text(rtl_text)
+    image = folder / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "brolift_logic_tb",
+                    "-o", str(image), str(BENCH), str(rtl)], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                            timeout=300, check=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, separator, number = line.partition(" = ")
+        if separator:
+            values[name] = int(number)
+    return values, result.stdout
+
+
+def test_logic_bench_passes(tmp_path):
+    values, output = run_bench(tmp_path)
+    assert values["failures"] == 0, output
+    assert values["data_checks"] > 750
+    assert values["timing_checks"] > 1500
+
+
+@pytest.mark.parametrize("original, planted", [
+    ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
+    ("d3_line <= {d3_line[1:0], d3};", "d3_line <= {d3_line[0], d3, d3};"),
+    ("parameter int WAKE_CLOCKS   = 17", "parameter int WAKE_CLOCKS   = 16"),
+    ("assign valid  = valid_held & ~pd;", "assign valid  = valid_held;"),
+    ("offset_code < 0 ? 12'd0", "offset_code < 0 ? 12'd4095"),
+])
+def test_bench_catches_planted_slip(tmp_path, original, planted):
+    text = RTL.read_text()
+    assert original in text
+    values, _ = run_bench(tmp_path, text.replace(original, planted, 1))
+    assert values["failures"] > 0
+
+
+def test_yosys_reads_the_logic():
+    result = subprocess.run(
+        ["yosys", "-q", "-p",
+         f"read_slang -I {ROOT / 'rtl'} {RTL}; hierarchy -check -top brolift_logic; proc; check -assert"],
+        capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def run_reset(*arguments):
+    return subprocess.run(["python3", str(ROOT / "scripts" / "logic_reset.py"), *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def test_reset_leaves_no_unknown_output():
+    result = run_reset()
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "unknown_outputs = 0"
+
+
+def test_reset_test_counts_a_register_without_reset(tmp_path):
+    text = RTL.read_text()
+    original = "            dout <= '0;\n            ovr  <= 1'b0;\n"
+    assert original in text
+    planted = tmp_path / "brolift_logic.sv"
+    planted.write_text(text.replace(original, "            ovr  <= 1'b0;\n", 1))
+    result = run_reset(planted)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "unknown_outputs = 12"
+
+
+def test_reset_test_fails_without_its_logic(tmp_path):
+    result = run_reset(tmp_path / "none.sv")
+    assert result.returncode != 0
+    assert result.stdout == ""
