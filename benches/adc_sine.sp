@@ -11,10 +11,9 @@ Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
-* Words are valid from about 1.9 us. The record is 100 words from the 6th valid one, and the last one
-* leaves the logic 6 clocks after its sample.
-tran 0.5n 13.5u
-meas tran iavg avg i(vdda) from=2.5u to=12.5u
+* Words are valid from about 1.85 us. The record is the first 100 valid words.
+tran 0.5n 12.2u 0 2n
+meas tran iavg avg i(vdda) from=2u to=12u
 let pmw = -iavg*{vdd}*1e3
 echo "power_mw = $&pmw"
 .endc

@@ -6,6 +6,8 @@
 .include cells/brolift_flash.spice
 .include cells/brolift_core.spice
 
+.option klu
+
 * SUPPLY
 Vdda vdda 0 {vdd}
 

@@ -11,7 +11,7 @@ Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
-tran 0.5n 3u
+tran 0.5n 3u 0 2n
 meas tran iavg avg i(vdda) from=2u to=3u
 let ipd = -iavg*1e6
 echo "ipd_ua = $&ipd"

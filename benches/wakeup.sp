@@ -6,12 +6,12 @@ Brolift wake-up from power-down with a large stage-1 residue
 * DC at +0.12 Vref (96 mV differential), so that stage 1 carries a large residue.
 Vip vinp_src 0 0.948
 Vin vinn_src 0 0.852
-* PD held from the start, so the run begins in the power-down state, and released at 1 us.
-Vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
+* PD held from the start, so the run begins in the power-down state, and released at 0.2 us.
+Vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.2005u 0)
 Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
-tran 0.5n 4u
+tran 0.5n 2.9u 0 2n
 .endc
 .end

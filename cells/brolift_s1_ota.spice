@@ -1,81 +1,101 @@
-.subckt brolift_s1_ota inp inn outp outn vcm p1 p2 preset pd ib vdda vssa
+.subckt brolift_s1_ota inp inn outp outn senp senn vcm vsum vctl vref p1 p2 preset pd ib vdda vssa
 
 * INPUT PAIR AND NMOS CASCODES
-* There is no tail source. The pair mirrors XMbias, whose gate node ib also holds the summing nodes
+* There is no tail source. The pair mirrors XMbias, whose gate node vsum also holds the summing nodes
 * while they sample. Their common mode is then fixed by charge, so the stack keeps the
 * headroom of one device for the output swing at 1.62 V.
-XM1 xn inp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ 20 units of XMbias, weak to moderate inversion at 125 C for gm/Id near 16
-XM2 xp inn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ matched to XM1
-XM3 outn vbn xn vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ short, sets roughly half of the output resistance
-XM4 outp vbn xp vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ matched to XM3
+XM1 xn inp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ six units of XMbias at 10 IB, moderate inversion at 125 C
+XM2 xp inn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ matched to XM1
+XM3 outn ib xn vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=5.22 as=5.22 pd=38.9 ps=38.9 $ short, sets roughly half of the output resistance
+XM4 outp ib xp vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=5.22 as=5.22 pd=38.9 ps=38.9 $ matched to XM3
+
+* GAIN SETTING
+* The cascodes alone give 41 to 42 dB at tt and ss_cold. This poly resistor across the outputs
+* brings A0 to about 38 dB there and narrows its spread over temperature, which keeps G1 clear of 3.9.
+XRsh outp outn vssa sky130_fd_pr__res_high_po w=0.35 l=406 $ about 400 kohm, 200 kohm a side to the virtual ground
 
 * PMOS CASCODES AND LOADS
 XM5 outn vbp yn vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ wide, Vsd near 0.15 V at the top of the swing
 XM6 outp vbp yp vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ matched to XM5
-XM7 yn vctl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ load, ten units of XMref
-XM8 yp vctl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ matched to XM7
+XM7 yn vctl vh vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ load, five units of XMref, wide for moderate inversion at 125 C
+XM8 yp vctl vh vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ matched to XM7
 
 * BIAS
-XMbias ib ib vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ takes IB, its gate is the summing-node reference
-XMsinkr vref ib vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 IB into the load replica
-XMref vref vref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load replica at the load current density, CMFB reference
-XMsrcn vbn vref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ IB for the NMOS cascode bias
-XRn vbn vnd vssa sky130_fd_pr__res_high_po w=0.69 l=63 $ 30k, IB times R sets the drain of XM1 and rises with temperature like Vdsat
-XMcasn vnd vnd vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMbias, so vbn follows vsum
-XMsinkp vbp ib vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ IB for the PMOS cascode bias
-XRp vpd vbp vssa sky130_fd_pr__res_high_po w=0.69 l=42 $ 20k, IB times R sets the drain of XM7
-XMcasp vpd vpd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XM5 at its current density
-XCib ib vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds ib against the kick of the summing-node switches
+* IB times XRn puts the drain of XMbias where XM1 has its drain, because the 0.15 um devices
+* change their current strongly with Vds. The sink current times XRp sets the drain of XM7 the same way.
+* Both drops rise with temperature like Vdsat. XMref is a plain diode, because a low-Vt PMOS
+* at 125 C has too little Vsg to stack a cascode on it. Its current error only moves the
+* output common mode by a few mV under the CMFB.
+XRn ib vsum vssa sky130_fd_pr__res_high_po w=0.69 l=57 $ 27 kohm, 0.24 V at IB
+XMbc vsum ib xb vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ copy of XM3 at its current density
+XMbias xb vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ XM1 over 10, takes IB, its gate is the summing-node reference
+XMsinkr sr vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the load replica
+XMsinkrc vref ib sr vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
+XMref vref vref vh vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM7 over 5, its gate is the CMFB reference
+XMsinkp sp2 vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the PMOS cascode bias, which the output kicks
+XMsinkpc vbp ib sp2 vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
+XRp vpb vbp vssa sky130_fd_pr__res_high_po w=0.69 l=28 $ 13.5 kohm, 0.24 V at 2 IB
+XMpb vpb vpb vh vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM5 over 5, so vbp sits one drop below a copy of its Vsg
+XCsum vsum vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds vsum against the kick of the summing-node switches
 
 * CONTROL LOGIC
-XMi1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-XMi2 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
-XMi3 presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-XMi4 presetb preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
-XMc1 chgb_m p1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, series pull-up
-XMc2 chgb preset chgb_m vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, series pull-up
-XMc3 chgb p1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ NOR
-XMc4 chgb preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ NOR
-XMc5 chg chgb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-XMc6 chg chgb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
-XMs1 shrb p2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
-XMs2 shrb presetb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
-XMs3 shrb p2 shrb_m vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND, series pull-down
-XMs4 shrb_m presetb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND, series pull-down
-XMs5 shr shrb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-XMs6 shr shrb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
+* L = 0.25 um for low leakage in power-down at 125 C.
+XMi1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMi2 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
+XMi3 presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMi4 presetb preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
+XMc1 chgb_m p1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, series pull-up
+XMc2 chgb preset chgb_m vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, series pull-up
+XMc3 chgb p1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ NOR
+XMc4 chgb preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ NOR
+XMc5 chg chgb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMc6 chg chgb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
+XMs1 shrb p2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
+XMs2 shrb presetb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
+XMs3 shrb p2 shrb_m vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND, series pull-down
+XMs4 shrb_m presetb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND, series pull-down
+XMs5 shr shrb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+XMs6 shr shrb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ inverter
 
 * SWITCHED-CAPACITOR CMFB
 * Cs/Cc = 1/2. The charge phase runs in p1 and through PRESET, the sharing phase in p2 once
-* PRESET is low. During PRESET vctl is tied to its live reference, so the loop starts settled.
-XCcp outp vctl sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ Cc, 80 fF
-XCcn outn vctl sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ Cc, 80 fF
+* PRESET is low. vctl is also tied to its live reference in the charge phase, while the outputs
+* sit at VCM, so every p2 starts from the same CMFB state. Averaging over periods instead would
+* take about ten periods to absorb the replica error of XMref, and the summing nodes would carry
+* that common-mode error into vsum.
+* Every switch here passes a level near mid-rail, so all are low-Vt transmission gates, which
+* still conduct at 1.62 V and -40 C.
+XCcp senp vctl sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ Cc, 80 fF
+XCcn senn vctl sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ Cc, 80 fF
 XCsp sap sbp sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ Cs, 40 fF
 XCsn san sbn sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ Cs, 40 fF
-XMa1n sap chg vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM
-XMa1p sap chgb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM
-XMa2n san chg vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM
-XMa2p san chgb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM
-XMb1n sbp chg vref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference
-XMb1p sbp chgb vref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference
-XMb2n sbn chg vref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference
-XMb2p sbn chgb vref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference
-XMc1n sap shr outp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMc1p sap shrb outp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMc2n san shr outn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMc2p san shrb outn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMd1n sbp shr vctl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMd1p sbp shrb vctl vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMd2n sbn shr vctl vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMd2p sbn shrb vctl vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc
-XMe1n vctl preset vref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset of vctl
-XMe1p vctl presetb vref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset of vctl
+XMa1n sap chg vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM, minimum, 40 fF settles in 1 ns
+XMa1p sap chgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM, minimum, 40 fF settles in 1 ns
+XMa2n san chg vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM, minimum, 40 fF settles in 1 ns
+XMa2p san chgb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to VCM, minimum, 40 fF settles in 1 ns
+XMb1n sbp chg vref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference, minimum
+XMb1p sbp chgb vref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference, minimum
+XMb2n sbn chg vref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference, minimum
+XMb2p sbn chgb vref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs to reference, minimum
+XMc1n sap shr senp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMc1p sap shrb senp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMc2n san shr senn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMc2p san shrb senn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMd1n sbp shr vctl vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMd1p sbp shrb vctl vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMd2n sbn shr vctl vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMd2p sbn shrb vctl vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs across Cc, minimum
+XMe1n vctl chg vref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets vctl in p1 and PRESET, minimum
+XMe1p vctl chgb vref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets vctl in p1 and PRESET, minimum
 
 * POWER-DOWN
-XMpd1 vctl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loads off
+* The low-Vt PMOS devices still conduct at 125 C with their gates at VDDA, so a regular-Vt header
+* cuts their supply in PD. It drops about 10 mV when on.
+XMhd vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=29 as=29 pd=202 ps=202 $ header, wide for a 10 mV drop at 190 uA
+XMpd1 vctl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loads off, long for little leakage onto vctl
 XMpd2 vref pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica and bias sources off
-XMpd3 ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair and sinks off
+XMpd3 vsum pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair and sinks off
 XMpd4 vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate to a rail
-XMpd5 vbn pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate to a rail
+XMpd5 ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate to a rail
 
 .ends

@@ -1,0 +1,155 @@
+# Stage 1
+
+Stage 1 is a 2.5-bit non-flip-around MDAC with bottom-plate sampling. Each side samples the input through
+one bootstrapped switch onto 128 unit capacitors, and a telescopic amplifier of deliberately low gain
+(33 to 39 dB) drives the residue G1·(Vin - D1·Vref/4) into stage 2 with G1 near 3.6 to 3.8. The same
+array is the calibration DAC, and a group of four further units supplies the calibration step.
+
+## Blocks
+
+| Cell | Contents |
+|---|---|
+| brolift_bootstrap | one pump a side (CB = 0.5 pF, five MIM pieces) and twelve switch legs, one a bottom plate, sized with its capacitance |
+| brolift_s1_array | one side: 7 blocks of 16 Cu, the split block 8-4-2-1-1, step group of 4 Cu, CF of 32 Cu, 12 dummies |
+| brolift_s1_switch | summing-node switches, CF reset, DAC drivers of both sides, decision select and level decode |
+| brolift_s1_ota | tail-less telescopic cascode, its bias and the switched-capacitor CMFB |
+| brolift_stage1 | the parent: two bootstraps, two arrays, the switches, the amplifier and six brolift_comparator |
+
+Cu = 7.8 fF (1.83 um square MIM), so CS = 1 pF, CF = 250 fF and the step is 31 fF a side. Every unit is
+its own instance.
+
+## Ports
+
+| Cell | Ports |
+|---|---|
+| brolift_bootstrap | vin b1 b2 b3 b4 b5 b6 b7 c8 c4 c2 c1 c0 trk pd vdda vssa |
+| brolift_s1_array | top b1 b2 b3 b4 b5 b6 b7 c8 c4 c2 c1 c0 st cf vssa |
+| brolift_s1_switch | sp sn resp resn vcm vsum vrefp vrefn, pb1..pb7 pc8 pc4 pc2 pc1 pc0 pst, nb1..nb7 nc8 nc4 nc2 nc1 nc0 nst, p1 p1b p1e p2 preset pd trk cal cal_step cal_down cal_level6..0 cal_d1_5..0 d1_5..0 vdda vssa |
+| brolift_s1_ota | inp inn outp outn senp senn vcm vsum vctl vref p1 p2 preset pd ib vdda vssa |
+
+senp and senn are the CMFB sense inputs. The parent ties them to the outputs, and the loop testbench breaks
+the loop between the outputs and them. vctl and vref bring out the CMFB control and its reference for the loop testbench and
+are unconnected in the parent.
+
+## Operation
+
+In p1 the bootstrapped legs put the input on every bottom plate, the summing nodes sit at vsum and the
+outputs at VCM, which also resets CF. p1e opens the summing-node switches 0.5 ns before p1 ends, so the
+sample is taken on the summing nodes. In p2 the DAC drivers put each thermometer block on a reference by its
+held decision (a high decision puts the p-side block on VREFP and the n-side block on VREFN), block 7 on
+VREFP and the split block on VREFN. The p-side residue then rises with vinp, as G1·(Vin - D1·Vref/4) asks.
+The drivers are enabled by p2 alone, so a decision that changes during sampling never reaches the array. The
+step group stays on VREFP (p side) in both phases.
+
+In calibration (cal high) the bootstrapped legs stay off. The drivers are enabled in p1 too and put level j
+on the plates: j>>4 whole blocks and the 8-4-2-1 pieces by cal_level[3:0] on VREFP, the rest on VREFN, mirrored
+on the n side. In p2 cal_d1 replaces the comparator decisions. With cal_step high the step group moves
+between the phases. cal_down high samples it on VREFN and amplifies on VREFP, which lowers the residue by the
+step (50 mV at the input, 32 LSB), and cal_down low does the opposite and raises it.
+
+## Amplifier
+
+The pair has no tail source. Its gates are the summing nodes, which sample vsum, the gate of a diode that
+takes IB, so the pair mirrors that diode (10 IB a side). In p2 the summing-node common mode is held by charge.
+This saves the headroom of one device, so the stack closes at 1.62 V at both ends of temperature. The diode is
+a resistor-biased cascode stack (IB through 27 kohm), so its drain sits where the drain of the input device
+sits. This matters because the 0.15 um low-Vt devices change their current by more than two times between
+0.3 and 1 V of Vds.
+
+| Device | Type | W/L (um) | Role |
+|---|---|---|---|
+| XM1, XM2 | nfet_01v8_lvt | 60/0.15 | input pair, 10 IB a side |
+| XM3, XM4 | nfet_01v8_lvt | 36/0.15 | NMOS cascodes, gate at ib |
+| XM5, XM6 | pfet_01v8_lvt | 100/0.35 | PMOS cascodes |
+| XM7, XM8 | pfet_01v8_lvt | 100/0.35 | loads, gate at vctl |
+| XMbias, XMbc, XRn | | 6/0.15, 3.6/0.15, 27 kohm | IB diode stack, sets vsum and the NMOS cascode gate |
+| XMref | pfet_01v8_lvt | 20/0.35 | load replica at 2 IB, the CMFB reference |
+| XMpb, XRp | pfet_01v8_lvt | 20/0.35, 13.5 kohm | PMOS cascode gate, one drop below a copy of its Vsg |
+| XRsh | res_high_po | 0.35/406, 400 kohm | across the outputs, sets A0 near 38 dB |
+| Cc, Cs | MIM | 80 fF, 40 fF | CMFB, Cs/Cc = 1/2 |
+| XMhd | pfet_01v8 | 200/0.15 | regular-Vt header of the PMOS loads and replicas, off in PD |
+
+The PMOS replica is a plain diode. A low-Vt PMOS at 125 C has only about 0.23 V of Vsg, too little to stack a
+cascode under the replica's gate. Its current error moves the output common mode by tens of mV, so vctl is
+tied to the reference in p1 and during PRESET, while the outputs sit at VCM, and every p2 starts from the
+same CMFB state. In p2 Cc and Cs sense the output common mode onto vctl.
+
+The cascodes alone give 41 to 42 dB at tt and ss_cold, which put G1 within 0.08 of its 3.9 limit at
+ss_cold. A 400 kohm poly resistor across the outputs brings A0 to 38 to 39 dB there. It loads the hot corners
+less, where the cascodes themselves are weaker, so it also narrows the spread of A0 over temperature.
+
+Every switch that passes a level near mid-rail (CF reset, CMFB, the summing-node switches) is a low-Vt
+device, because the regular-Vt PMOS has a threshold near 1 V and does not conduct at 0.9 V at 1.62 V and -40 C.
+
+## Results
+
+Schematic figures from `signoff sim signoff/brolift.toml stage1 --corner C` and
+`signoff sim signoff/brolift.toml loops --corner C` with the testbenches as they stand. The stage1
+testbench loads stage 1 with the real stage 2 and takes about 3 minutes of CPU a corner.
+
+| Figure | tt | ss_cold | ff_hot | Limit or target |
+|---|---|---|---|---|
+| gain (V/V) | 3.726 | 3.757 | FFG | 3.2 to 3.9 |
+| settle_ns | 19.6 | 29.6 | FFS | at most 42 |
+| cal_step_lsb | 31.99 | 31.92 | FFC | 32 nominal |
+| cal_residue_max_v | 0.699 | 0.704 | FFR | inside 0.8 |
+| thr1 .. thr3 (mV) | -454.6, -274.3, -94.0 | -462.3, -274.3, -94.0 | FFT1 | -500, -300, -100 nominal |
+| thr4 .. thr6 (mV) | 94.0, 274.3, 454.6 | 94.0, 274.3, 462.3 | FFT2 | 100, 300, 500 nominal |
+| pm_dm_stage1 (deg) | 97.4 | 106.1 | 99.3 | at least 55 |
+| pm_cm_stage1 (deg) | 93.4 | 99.5 | 95.2 | at least 55 |
+| a0_stage1 (dB) | 38.4 | 39.0 | 35.2 | 33 to 40 |
+
+The thresholds come from a replica of the sub-ADC on the same ladder and clock, in 7.7 mV steps, so each
+is known to about 4 mV. The comparators flip about 6% inside their nominal thresholds, which the 100 mV of
+redundancy absorbs. The settling worst case is always the full-scale input.
+
+At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gives a gain of 3.54, 12.9 ns of settling and a step of 30.2 LSB, and the loops deck gives
+103.8 deg, 99.6 deg and 33.3 dB (ngspice on the kit's ff models, schematic).
+
+VDDA current of the stage-1 blocks at tt, averaged over two conversions of the stage1 deck: 224 uA for the
+amplifier, 8 uA for the switch cell and 8 uA for the two bootstraps, 0.24 mA in all.
+
+## Operating point
+
+The amplifier in its p2 network with D1 = 0 and the outputs near VCM, from the operating point of the loops
+testbench with its DC servos. One side is shown. Vgs and Vds of the PMOS devices are magnitudes.
+
+At ss, -40 C, 1.62 V (the ss_cold corner), output common mode 0.84 V:
+
+| Device | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Id (uA) | gm (mS) |
+|---|---|---|---|---|---|---|
+| XM1 input | 0.666 | 0.185 | 0.047 | 0.138 | 54.6 | 1.51 |
+| XM3 NMOS cascode | 0.682 | 0.654 | 0.051 | 0.603 | 54.6 | 1.48 |
+| XM5 PMOS cascode | 0.613 | 0.596 | 0.058 | 0.538 | 54.6 | 0.91 |
+| XM7 load | 0.619 | 0.184 | 0.076 | 0.108 | 54.6 | 0.89 |
+
+At ff, 125 C, 1.62 V, output common mode 0.97 V:
+
+| Device | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Id (uA) | gm (mS) |
+|---|---|---|---|---|---|---|
+| XM1 input | 0.513 | 0.312 | 0.106 | 0.206 | 187.8 | 2.87 |
+| XM3 NMOS cascode | 0.535 | 0.656 | 0.125 | 0.531 | 187.8 | 2.83 |
+| XM5 PMOS cascode | 0.283 | 0.303 | 0.206 | 0.097 | 187.8 | 1.55 |
+| XM7 load | 0.216 | 0.347 | 0.206 | 0.141 | 187.8 | 1.52 |
+
+Both points come from the loops testbench deck with the kit's ss and ff models at those temperatures and
+1.62 V (ngspice, operating point, schematic). At ff, 125 C, 1.62 V the PMOS cascode keeps 0.1 V of margin
+at the common mode, so it leaves saturation once its output rises 0.1 V above that, the top 0.2 V of the
+full-scale swing. The compression at
+full scale is part of the cubic term that calibration removes (the residue gain at that crossing is in
+the results above). The branch current rises 3.4 times from the cold to the hot point because IB is gm-constant. It
+was kept, since the stack closes at both ends with this sizing.
+
+## Power-down and preset
+
+PD turns the pump off and opens the legs, ties the summing nodes to vsum and vsum to VSSA, puts the load
+gates and the PMOS biases at VDDA and the NMOS cascode gate at VSSA, and parks every plate on a reference.
+The low-Vt PMOS devices still conduct at ff and 125 C with their gates at VDDA, so a regular-Vt header cuts
+the supply of the loads and the PMOS replicas in PD. All control logic uses L = 0.25 um for low leakage.
+PRESET holds the outputs at VCM, the summing nodes at vsum and vctl at its reference, so the first p2 after
+PRESET starts settled. IB alone charges the summing nodes, which takes about 0.3 us at ss_cold.
+
+In PD at ff, 1.98 V, 125 C, with the clocks low and PRESET high, the amplifier draws 3.4 uA from VDDA, the
+switch cell 0.01 uA and the two bootstraps 1.9 uA (a transient of the loops deck held in PD, schematic).
+The amplifier and the bootstraps are above the 1 uA a block that the power-down budget aims at. The
+remaining leakage sits in the low-Vt switches and the bootstrap pump, and is still open.
