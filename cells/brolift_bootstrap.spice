@@ -8,7 +8,7 @@ XMe4 onb_x pdb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2
 XMe5 onb trk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
 XMe6 onb pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND
 XMe7 on onb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, drives the pump switches
-XMe8 on onb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter
+XMe8 on onb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ inverter, long because it is off in PD
 
 * PUMP
 * CB is charged to VDDA while the switch is off and then put between vin and the switch
@@ -21,7 +21,7 @@ XCb4 top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CB in five 0.1 pF pieces, 0.
 XMchg vdda gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges CB, off once the gate rises with the top plate
 XMbot bot onb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the bottom plate at VSSA while off
 XMbin bot gate vin vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the bottom plate to vin
-XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the top plate to the gate, rise near 0.3 ns
+XMtop gate ctl top top sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ passes the top plate to the gate, rise near 0.3 ns, long because it holds off VDDA in PD
 XMoff ctl gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XMtop off while the gate is low
 XMon ctl on bot vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns XMtop on from the bottom plate
 XMg1 gate onb gate_x vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges the gate

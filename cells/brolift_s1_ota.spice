@@ -31,11 +31,11 @@ XMbc vsum ib xb vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd
 XMbias xb vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ XM1 over 10, takes IB, its gate is the summing-node reference
 XMsinkr sr vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the load replica
 XMsinkrc vref ib sr vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
-XMref vref vref vh vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM7 over 5, its gate is the CMFB reference
+XMref vref vref vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM7 over 5, its gate is the CMFB reference
 XMsinkp sp2 vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the PMOS cascode bias, which the output kicks
 XMsinkpc vbp ib sp2 vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
 XRp vpb vbp vssa sky130_fd_pr__res_high_po w=0.69 l=28 $ 13.5 kohm, 0.24 V at 2 IB
-XMpb vpb vpb vh vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM5 over 5, so vbp sits one drop below a copy of its Vsg
+XMpb vpb vpb vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM5 over 5, so vbp sits one drop below a copy of its Vsg
 XCsum vsum vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds vsum against the kick of the summing-node switches
 
 * CONTROL LOGIC
@@ -89,9 +89,13 @@ XMe1n vctl chg vref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 XMe1p vctl chgb vref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets vctl in p1 and PRESET, minimum
 
 * POWER-DOWN
-* The low-Vt PMOS devices still conduct at 125 C with their gates at VDDA, so a regular-Vt header
-* cuts their supply in PD. It drops about 10 mV when on.
-XMhd vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=29 as=29 pd=202 ps=202 $ header, wide for a 10 mV drop at 190 uA
+* The low-Vt PMOS devices still conduct at 125 C with their gates at VDDA, so regular-Vt headers
+* cut their supply in PD. The replicas get their own header, because in PD their gates and drains
+* are pulled to VDDA and would feed the load supply through their channels. Both headers have
+* L = 0.25 um, where the off current at 125 C is several thousand times lower than at 0.15 um.
+* Their widths follow the 20 IB and 4 IB they carry, so both drop the same 10 mV.
+XMhd vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=0.25 ad=43.5 as=43.5 pd=302 ps=302 $ load header, wide for a 10 mV drop at 190 uA
+XMhdr vhr pd vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ replica header, XMhd over 5
 XMpd1 vctl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loads off, long for little leakage onto vctl
 XMpd2 vref pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica and bias sources off
 XMpd3 vsum pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair and sinks off

@@ -39,9 +39,9 @@ decision and broke the comparator.
   mid-supply and the second 0.80 ns after, at tt. This is slower than the 0.5 ns we aimed for, because
   offset and leakage took priority. The stages have about 2 ns from the comparator clock to the amplify
   phase, so the DAC sees a settled decision.
-- A 40-sample Monte Carlo run with the kit's mismatch models at tt gave an offset sigma of 6.1 mV, so
-  3 sigma is 18 mV against the 30 mV target. The first sizing (3/0.45 um inputs, minimum-length latch)
-  gave 9.7 mV. The four input devices account for about 4 mV of the sigma, and the latch for most of
+- An 80-sample Monte Carlo run with the kit's mismatch models at tt (slow ramp across the (1.0, 0.8) V
+  threshold) gave an offset sigma of 7.4 mV and a mean of 1.5 mV, so 3 sigma is 22 mV against the 30 mV
+  target. The first sizing (3/0.45 um inputs, minimum-length latch) gave 9.7 mV in 40 samples. The four input devices account for about 4 mV of the sigma, and the latch for most of
   the rest.
 - No static current flows in either clock state.
 
@@ -138,4 +138,18 @@ sampling instant of the next stage. Every decision of stages 2 to 4 is checked a
 
 | Corner | Gain 2, 3, 4 | settle_ns 2, 3, 4 | error_pct 2, 3, 4 | Decision errors | Testbench VDDA current |
 |---|---|---|---|---|---|
-| tt | 1.9999, 2.0004, 1.9994 | 16.9, 20.4, 35.2 | 0.0005, 0.0021, 0.0016 | 0 of 9 | 727 uA |
+| tt | 1.9997, 2.0002, 1.9990 | 17.3, 20.8, 35.3 | 0.0003, 0.0011, 0.0032 | 0 of 9 | 726 uA |
+| ss_cold | 2.0001, 2.0015, 2.0008 | 16.7, 29.1, 31.3 | 0.0027, 0.0031, 0.0063 | 0 of 9 | 455 uA |
+| ff_hot | 2.0006, 1.9958, 1.9990 | 16.1, 23.1, 33.7 | 0.0037, 0.0025, 0.0029 | 0 of 9 | 1142 uA |
+
+The amplify phase lasts about 47 ns, so the slowest residue (stage 4 at tt) settles with 12 ns to
+spare.
+
+## Open items
+
+- The comparator decides in 0.64 ns at 2 mV, not the 0.5 ns we aimed for.
+- The comparator offset comes from scratch Monte Carlo runs, not from a testbench of the project.
+- The power-down leakage figures come from scratch transients of one stage and the ladder. The
+  powerdown testbench of the whole macro has not been run with these cells.
+- The crossings of the specification's ranges (ff at 125 C and 1.62 V, passives against transistors)
+  have not been run on the back end.

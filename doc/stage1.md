@@ -2,7 +2,7 @@
 
 Stage 1 is a 2.5-bit non-flip-around MDAC with bottom-plate sampling. Each side samples the input through
 one bootstrapped switch onto 128 unit capacitors, and a telescopic amplifier of deliberately low gain
-(33 to 39 dB) drives the residue G1·(Vin - D1·Vref/4) into stage 2 with G1 near 3.6 to 3.8. The same
+(33 to 39 dB) drives the residue G1·(Vin - D1·Vref/4) into stage 2 with G1 of 3.6 to 3.76. The same
 array is the calibration DAC, and a group of four further units supplies the calibration step.
 
 ## Blocks
@@ -89,12 +89,12 @@ testbench loads stage 1 with the real stage 2 and takes about 3 minutes of CPU a
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
-| gain (V/V) | 3.726 | 3.757 | FFG | 3.2 to 3.9 |
-| settle_ns | 19.6 | 29.6 | FFS | at most 42 |
-| cal_step_lsb | 31.99 | 31.92 | FFC | 32 nominal |
-| cal_residue_max_v | 0.699 | 0.704 | FFR | inside 0.8 |
-| thr1 .. thr3 (mV) | -454.6, -274.3, -94.0 | -462.3, -274.3, -94.0 | FFT1 | -500, -300, -100 nominal |
-| thr4 .. thr6 (mV) | 94.0, 274.3, 454.6 | 94.0, 274.3, 462.3 | FFT2 | 100, 300, 500 nominal |
+| gain (V/V) | 3.726 | 3.757 | 3.608 | 3.2 to 3.9 |
+| settle_ns | 19.6 | 29.6 | 12.2 | at most 42 |
+| cal_step_lsb | 31.99 | 31.92 | 31.92 | 32 nominal |
+| cal_residue_max_v | 0.699 | 0.704 | 0.676 | inside 0.8 |
+| thr1 .. thr3 (mV) | -454.6, -274.3, -94.0 | -462.3, -274.3, -94.0 | -446.9, -274.3, -94.0 | -500, -300, -100 nominal |
+| thr4 .. thr6 (mV) | 94.0, 274.3, 454.6 | 94.0, 274.3, 462.3 | 94.0, 274.3, 446.9 | 100, 300, 500 nominal |
 | pm_dm_stage1 (deg) | 97.4 | 106.1 | 99.3 | at least 55 |
 | pm_cm_stage1 (deg) | 93.4 | 99.5 | 95.2 | at least 55 |
 | a0_stage1 (dB) | 38.4 | 39.0 | 35.2 | 33 to 40 |
@@ -103,11 +103,11 @@ The thresholds come from a replica of the sub-ADC on the same ladder and clock, 
 is known to about 4 mV. The comparators flip about 6% inside their nominal thresholds, which the 100 mV of
 redundancy absorbs. The settling worst case is always the full-scale input.
 
-At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gives a gain of 3.54, 12.9 ns of settling and a step of 30.2 LSB, and the loops deck gives
+At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gives a gain of 3.53, 14.1 ns of settling and a step of 30.2 LSB, and the loops deck gives
 103.8 deg, 99.6 deg and 33.3 dB (ngspice on the kit's ff models, schematic).
 
-VDDA current of the stage-1 blocks at tt, averaged over two conversions of the stage1 deck: 224 uA for the
-amplifier, 8 uA for the switch cell and 8 uA for the two bootstraps, 0.24 mA in all.
+VDDA current of the stage-1 blocks at tt, averaged over two conversions of the stage1 deck with the blocks on their own supply sources: 225 uA
+for the amplifier, 9 uA for the switch cell and 8 uA for the two bootstraps, 0.24 mA in all.
 
 ## Operating point
 
@@ -120,17 +120,17 @@ At ss, -40 C, 1.62 V (the ss_cold corner), output common mode 0.84 V:
 |---|---|---|---|---|---|---|
 | XM1 input | 0.666 | 0.185 | 0.047 | 0.138 | 54.6 | 1.51 |
 | XM3 NMOS cascode | 0.682 | 0.654 | 0.051 | 0.603 | 54.6 | 1.48 |
-| XM5 PMOS cascode | 0.613 | 0.596 | 0.058 | 0.538 | 54.6 | 0.91 |
+| XM5 PMOS cascode | 0.614 | 0.594 | 0.058 | 0.536 | 54.6 | 0.91 |
 | XM7 load | 0.619 | 0.184 | 0.076 | 0.108 | 54.6 | 0.89 |
 
 At ff, 125 C, 1.62 V, output common mode 0.97 V:
 
 | Device | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Id (uA) | gm (mS) |
 |---|---|---|---|---|---|---|
-| XM1 input | 0.513 | 0.312 | 0.106 | 0.206 | 187.8 | 2.87 |
-| XM3 NMOS cascode | 0.535 | 0.656 | 0.125 | 0.531 | 187.8 | 2.83 |
-| XM5 PMOS cascode | 0.283 | 0.303 | 0.206 | 0.097 | 187.8 | 1.55 |
-| XM7 load | 0.216 | 0.347 | 0.206 | 0.141 | 187.8 | 1.52 |
+| XM1 input | 0.513 | 0.312 | 0.106 | 0.206 | 186.2 | 2.85 |
+| XM3 NMOS cascode | 0.535 | 0.652 | 0.125 | 0.527 | 186.2 | 2.81 |
+| XM5 PMOS cascode | 0.284 | 0.299 | 0.206 | 0.093 | 186.2 | 1.54 |
+| XM7 load | 0.217 | 0.346 | 0.205 | 0.141 | 186.2 | 1.51 |
 
 Both points come from the loops testbench deck with the kit's ss and ff models at those temperatures and
 1.62 V (ngspice, operating point, schematic). At ff, 125 C, 1.62 V the PMOS cascode keeps 0.1 V of margin
