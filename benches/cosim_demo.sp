@@ -85,7 +85,7 @@ let word = word + 256*(v(dout8) gt threshold) + 128*(v(dout7) gt threshold) + 64
 let word = word + 32*(v(dout5) gt threshold) + 16*(v(dout4) gt threshold) + 8*(v(dout3) gt threshold)
 let word = word + 4*(v(dout2) gt threshold) + 2*(v(dout1) gt threshold) + (v(dout0) gt threshold)
 
-* Pattern A must give 2845 and pattern B 880 (eta1 = 1/3.62, eta3 = 0).
+* Each pattern gives the word of D1/4 + eta1 Dbe + eta3 Dbe^3 at the start coefficients.
 meas tran code_a find word at=1.45u
 meas tran code_b find word at=3.15u
 meas tran preset_fall when v(preset)=threshold fall=1

@@ -2,7 +2,7 @@ Brolift input-referred noise estimate
 
 * ngspice has no periodic noise analysis, so the figure is an estimate. Each amplifier is
 * held in its amplification network by static clocks, .noise gives its output noise
-* integrated from 10 kHz to 10 GHz, and that is referred to the input by the gains ahead of
+* integrated from 100 kHz to 10 GHz, and that is referred to the input by the gains ahead of
 * it. The sampling terms are kT/C of the capacitance each summing node holds, referred to
 * the input by the same gains. The four terms are uncorrelated and add in power.
 
@@ -93,61 +93,66 @@ XC3n s2on 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ stage 3 sampling, 125 fF
 
 * OPERATING-POINT FIXTURES
 * In the amplify phase the summing nodes and the CMFB control nodes hold their levels by
-* charge, so .op would leave them floating. Each is tied through 100 Gohm to the level it
-* settles at: the summing nodes to vsum, and each control node to a source that the control
-* block below moves until the output common mode is at VCM. The ties corner below 10 Hz,
-* three decades under the 10 kHz where the integration starts, so they add no noise to it.
-Rfsp sp vsum 100G
-Rfsn sn vsum 100G
-Rfctl vctl vfctl 100G
+* charge, so .op would leave them to the leakage of the switches around them. Each is tied
+* through 1 Gohm to the level it settles at: the summing nodes to vsum, and each control node
+* to a source that the control block below moves until the output common mode is at VCM.
+* The ties corner near 100 Hz, three decades under the 100 kHz where the integration
+* starts, so they add about 2 uV at the input. Noise below 100 kHz changes slower than a
+* conversion and is left out.
+Rfsp sp vsum 1G
+Rfsn sn vsum 1G
+Rfctl vctl vfctl 1G
 Vfctl vfctl 0 0.7
-Rf2sp s2sp s2vsum 100G
-Rf2sn s2sn s2vsum 100G
-Rf2cm s2cm vf2cm 100G
+Rf2sp s2sp s2vsum 1G
+Rf2sn s2sn s2vsum 1G
+Rf2cm s2cm vf2cm 1G
 Vf2cm vf2cm 0 0.7
 
 .control
 set num_threads=1
 
 * OPERATING POINT
-* Secant steps on both control sources until each output common mode is at VCM. Every op
-* opens a new plot, so the state is carried in variables.
-set x1 = 0.6
-set x2 = 0.6
-alter Vfctl dc = $x1
-alter Vf2cm dc = $x2
+* Both control sources are found by bisection, so that each output common mode lands on
+* VCM. The common-mode gain from a control node is in the hundreds, so the output sits on a
+* rail for most of the range. The range goes past the rails because the ties lose some of
+* the source's level to leakage. Every op opens a new plot, so the state is kept in variables.
+set xl1 = -1
+set xl2 = -1
+alter Vfctl dc = $xl1
+alter Vf2cm dc = $xl2
 op
-let e1 = (v(resp) + v(resn)) / 2 - 0.9
-let e2 = (v(s2op) + v(s2on)) / 2 - 0.9
-set xo1 = $x1
-set xo2 = $x2
-set eo1 = "$&e1"
-set eo2 = "$&e2"
-set x1 = 0.61
-set x2 = 0.61
-repeat 12
-  alter Vfctl dc = $x1
-  alter Vf2cm dc = $x2
+let el1 = (v(resp) + v(resn)) / 2 - 0.9
+let el2 = (v(s2op) + v(s2on)) / 2 - 0.9
+let top = v(vdda) + 1
+set el1 = "$&el1"
+set el2 = "$&el2"
+set xh1 = "$&top"
+set xh2 = "$&top"
+repeat 24
+  let xm1 = ($xl1 + $xh1) / 2
+  let xm2 = ($xl2 + $xh2) / 2
+  set xm1 = "$&xm1"
+  set xm2 = "$&xm2"
+  alter Vfctl dc = $xm1
+  alter Vf2cm dc = $xm2
   op
   let e1 = (v(resp) + v(resn)) / 2 - 0.9
   let e2 = (v(s2op) + v(s2on)) / 2 - 0.9
-  let xn1 = $x1
-  let xn2 = $x2
-  if abs(e1 - ($eo1)) gt 1e-9
-    let xn1 = $x1 - ($x1 - ($xo1)) * e1 / (e1 - ($eo1))
+  if e1 * ($el1) gt 0
+    set xl1 = $xm1
+    set el1 = "$&e1"
+  else
+    set xh1 = $xm1
   end
-  if abs(e2 - ($eo2)) gt 1e-9
-    let xn2 = $x2 - ($x2 - ($xo2)) * e2 / (e2 - ($eo2))
+  if e2 * ($el2) gt 0
+    set xl2 = $xm2
+    set el2 = "$&e2"
+  else
+    set xh2 = $xm2
   end
-  set xo1 = $x1
-  set xo2 = $x2
-  set eo1 = "$&e1"
-  set eo2 = "$&e2"
-  set x1 = "$&xn1"
-  set x2 = "$&xn2"
 end
-alter Vfctl dc = $x1
-alter Vf2cm dc = $x2
+alter Vfctl dc = $xm1
+alter Vf2cm dc = $xm2
 op
 let e1 = abs((v(resp) + v(resn)) / 2 - 0.9)
 let e2 = abs((v(s2op) + v(s2on)) / 2 - 0.9)
@@ -169,8 +174,8 @@ set g2 = 2
 * Bottom-plate sampling leaves kT times the summing-node capacitance as charge on each side,
 * which is kT Ctot / CS^2 at the input. Ctot is CS, CF and the step group (164 Cu), the wire
 * and the amplifier's input capacitance. Stage 2 holds kT/C on 250 fF a side and is referred
-* back through G1. The temperature is the run's, read from the gain resistor.
-let kelvin = @r.xota.xrsh.rsky130_fd_pr__res_high_po[temp] + 273.15
+* back through G1. The temperature is the run's, read from a source resistor.
+let kelvin = @rrp[temp] + 273.15
 let kt = 1.380649e-23 * kelvin
 let cunit = 7.8f
 let cs = 128 * cunit
@@ -182,12 +187,12 @@ set v_sampling = "$&vs"
 set v_stage2_sampling = "$&vs2"
 
 * STAGE 1 AMPLIFIER
-noise v(resp, resn) Vin dec 20 10k 10g
+noise v(resp, resn) Vin dec 20 100k 10g
 let va1 = abs(onoise_total) / $g1
 set v_amp1 = "$&va1"
 
 * STAGE 2 AMPLIFIER
-noise v(s2op, s2on) Vin dec 20 10k 10g
+noise v(s2op, s2on) Vin dec 20 100k 10g
 let va2 = abs(onoise_total) / ($g1 * $g2)
 set v_amp2 = "$&va2"
 

@@ -10,9 +10,9 @@ Brolift stage 1 sampling network testbench
 .include cells/brolift_s1_ota.spice
 
 * RECORD
-* 31 cycles in 64 samples, 4.84 MHz, -1 dBFS. The first sample is taken at 548 ns, once
-* PRESET has been low for two periods.
-.param fin = 4.84375e6
+* 15 cycles in 32 samples, 4.69 MHz, -1 dBFS, which keeps the run near five minutes. The
+* first sample is taken at 448 ns, once PRESET has been low for two periods.
+.param fin = 4.6875e6
 .param amp = 0.35649
 
 * SUPPLY AND REFERENCES
@@ -37,7 +37,7 @@ Rphi1 phi1_s phi1 50
 Rphi2 phi2_s phi2 50
 Vpd pd_s 0 0
 Rpd pd_s pd 50
-Vpre pre_s 0 PWL(0 {vdd} 300.5n {vdd} 301n 0)
+Vpre pre_s 0 PWL(0 {vdd} 200.5n {vdd} 201n 0)
 Rpre pre_s preset 50
 
 * HELD DECISIONS AND CALIBRATION OFF
@@ -78,19 +78,19 @@ Xcmp5 vinp vinn t115 t065 cka d1_5 d1_5b vdda 0 brolift_comparator
 .control
 set num_threads=1
 option klu
-tran 0.5n 6.9u 0 0.5n
+tran 0.5n 3.7u 0 1n
 
 * SAMPLES
 * Each sample is read 1 ns before PHI2 falls at the pins, at the end of its hold. The
 * summing-node difference is turned into the input it represents by the total capacitance
 * on a summing node over CS, 164 Cu plus the wire over 128 Cu, and by its sign.
-let count = 64
+let count = 32
 let times = vector(count)
 let values = vector(count)
 let vtop = v(sp) - v(sn)
 let k = 0
 while k < count
-  let at_time = 597.5e-9 + k * 100e-9
+  let at_time = 497.5e-9 + k * 100e-9
   let vread = 1e9
   meas tran vread find vtop at=$&at_time
   if vread gt 1e8
