@@ -93,19 +93,20 @@ XC3n s2on 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ stage 3 sampling, 125 fF
 
 * OPERATING-POINT FIXTURES
 * In the amplify phase the summing nodes and the CMFB control nodes hold their levels by
-* charge, so .op would leave them to the leakage of the switches around them. Each is tied
-* through 1 Gohm to the level it settles at: the summing nodes to vsum, and each control node
-* to a source that the control block below moves until the output common mode is at VCM.
-* The ties corner near 100 Hz, three decades under the 100 kHz where the integration
-* starts, so they add about 2 uV at the input. Noise below 100 kHz changes slower than a
-* conversion and is left out.
-Rfsp sp vsum 1G
-Rfsn sn vsum 1G
-Rfctl vctl vfctl 1G
+* charge, so .op would leave them to the leakage of the switches around them, which reaches
+* nanoamperes at 125 C. The summing nodes are tied to vsum through 100 Mohm, which keeps them
+* within 5 mV of it at 125 C and corners near 1 kHz, two decades under the 100 kHz where the
+* integration starts, so the ties add under 8 uV at the input. Noise below 100 kHz changes
+* slower than a conversion and is left out. Each control node is tied through 1 Mohm to a
+* source that the control block below moves until the output common mode is at VCM. Those
+* ties carry common mode only, which the differential output does not see.
+Rfsp sp vsum 100Meg
+Rfsn sn vsum 100Meg
+Rfctl vctl vfctl 1Meg
 Vfctl vfctl 0 0.7
-Rf2sp s2sp s2vsum 1G
-Rf2sn s2sn s2vsum 1G
-Rf2cm s2cm vf2cm 1G
+Rf2sp s2sp s2vsum 100Meg
+Rf2sn s2sn s2vsum 100Meg
+Rf2cm s2cm vf2cm 1Meg
 Vf2cm vf2cm 0 0.7
 
 .control
@@ -114,16 +115,15 @@ set num_threads=1
 * OPERATING POINT
 * Both control sources are found by bisection, so that each output common mode lands on
 * VCM. The common-mode gain from a control node is in the hundreds, so the output sits on a
-* rail for most of the range. The range goes past the rails because the ties lose some of
-* the source's level to leakage. Every op opens a new plot, so the state is kept in variables.
-set xl1 = -1
-set xl2 = -1
+* rail for most of the range. Every op opens a new plot, so the state is kept in variables.
+set xl1 = 0
+set xl2 = 0
 alter Vfctl dc = $xl1
 alter Vf2cm dc = $xl2
 op
 let el1 = (v(resp) + v(resn)) / 2 - 0.9
 let el2 = (v(s2op) + v(s2on)) / 2 - 0.9
-let top = v(vdda) + 1
+let top = v(vdda)
 set el1 = "$&el1"
 set el2 = "$&el2"
 set xh1 = "$&top"

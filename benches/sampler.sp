@@ -10,7 +10,7 @@ Brolift stage 1 sampling network testbench
 .include cells/brolift_s1_ota.spice
 
 * RECORD
-* 15 cycles in 32 samples, 4.69 MHz, -1 dBFS, which keeps the run near five minutes. The
+* 15 cycles in 32 samples, 4.69 MHz, -1 dBFS, which keeps the run near ten minutes. The
 * first sample is taken at 448 ns, once PRESET has been low for two periods.
 .param fin = 4.6875e6
 .param amp = 0.35649
@@ -78,6 +78,10 @@ Xcmp5 vinp vinn t115 t065 cka d1_5 d1_5b vdda 0 brolift_comparator
 .control
 set num_threads=1
 option klu
+
+* The default tolerance leaves a few hundred microvolts of scatter on the held charge, about
+* the size of the spurs being measured, so it is tightened ten times.
+option reltol=1e-4
 tran 0.5n 3.7u 0 1n
 
 * SAMPLES

@@ -12,6 +12,6 @@ Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
-tran 0.5n 2.9u 0 2n
+tran 0.5n 3.6u 0 2n
 .endc
 .end

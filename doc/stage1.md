@@ -67,7 +67,7 @@ sits. This matters because the 0.15 um low-Vt devices change their current by mo
 | XMpb, XRp | pfet_01v8_lvt | 20/0.35, 13.5 kohm | PMOS cascode gate, one drop below a copy of its Vsg |
 | XRsh | res_high_po | 0.35/406, 400 kohm | across the outputs, sets A0 near 38 dB |
 | Cc, Cs | MIM | 80 fF, 40 fF | CMFB, Cs/Cc = 1/2 |
-| XMhd | pfet_01v8 | 200/0.15 | regular-Vt header of the PMOS loads and replicas, off in PD |
+| XMhd, XMhdr | pfet_01v8 | 300/0.25, 60/0.25 | regular-Vt headers of the PMOS loads and of the replicas, off in PD |
 
 The PMOS replica is a plain diode. A low-Vt PMOS at 125 C has only about 0.23 V of Vsg, too little to stack a
 cascode under the replica's gate. Its current error moves the output common mode by tens of mV, so vctl is
@@ -90,8 +90,8 @@ testbench loads stage 1 with the real stage 2 and takes about 3 minutes of CPU a
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
 | gain (V/V) | 3.726 | 3.757 | 3.608 | 3.2 to 3.9 |
-| settle_ns | 19.6 | 29.6 | 12.2 | at most 42 |
-| cal_step_lsb | 31.99 | 31.92 | 31.92 | 32 nominal |
+| settle_ns | 19.6 | 29.4 | 12.3 | at most 42 |
+| cal_step_lsb | 31.99 | 31.93 | 31.93 | 32 nominal |
 | cal_residue_max_v | 0.699 | 0.704 | 0.676 | inside 0.8 |
 | thr1 .. thr3 (mV) | -454.6, -274.3, -94.0 | -462.3, -274.3, -94.0 | -446.9, -274.3, -94.0 | -500, -300, -100 nominal |
 | thr4 .. thr6 (mV) | 94.0, 274.3, 454.6 | 94.0, 274.3, 462.3 | 94.0, 274.3, 446.9 | 100, 300, 500 nominal |
@@ -108,6 +108,50 @@ At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gives a gain of 3.53
 
 VDDA current of the stage-1 blocks at tt, averaged over two conversions of the stage1 deck with the blocks on their own supply sources: 225 uA
 for the amplifier, 9 uA for the switch cell and 8 uA for the two bootstraps, 0.24 mA in all.
+
+## Sampling network
+
+The sampler testbench runs the sampling network on its own with the real clock generator, bias and
+ladder: both bootstraps, both arrays, the summing-node switches and the six comparators on the input pins.
+The amplifier is there only to supply vsum, with its inputs on vsum. CF's bottom plates stay on VCM and the
+decisions are held at D1 = 0, so in the hold each summing node sees only linear capacitors to fixed levels,
+and v(sp) - v(sn) at the end of the hold reads the sampled charge. The deck scales it by -164/128 (plus the
+wire) to the input it represents and writes samples.txt. The post script (benches/post/sampler.py) takes
+the FFT without a window and prints sfdr_db and the fundamental's amplitude. It fails if the largest tone
+is not at the signal bin or if the amplitude is more than 10% from the applied one.
+
+The record is 15 cycles in 32 samples (4.69 MHz, -1 dBFS). The run needs reltol = 1e-4, because at the
+default tolerance the held samples scatter by a few hundred microvolts, which put bins of -73 dB all over
+the ff_hot spectrum. It then takes about 11 minutes a corner on a loaded machine.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| sfdr_db | 80.3 | 85.5 | 82.1 | at least 66 (stretch) |
+| sample_amplitude_v | 0.7105 | 0.7136 | 0.7071 | 0.713 applied |
+
+The largest spur is the third harmonic at every corner, and the fifth is 10 to 13 dB under it (sampler
+deck, `signoff sim signoff/brolift.toml sampler --corner C` followed by the post script, schematic). A 64-sample
+record at 4.84 MHz with the default tolerance gave 81.0 dB at tt.
+
+## Noise
+
+The noise testbench estimates the input-referred noise from .noise, since ngspice has no periodic noise
+analysis. Each amplifier sits in its amplification network under static clocks, stage 1 loaded by the
+stage-2 sampling network and stage 2 (brolift_mdac15_array and brolift_ota_miller) by the 125 fF of stage 3.
+Its output noise from 100 kHz to 10 GHz is referred to the input by G1 = 3.73 (and by 2 for stage 2).
+The sampling terms are 2 kT Ctot / CS^2 for stage 1, with Ctot = 164 Cu, the wire and the amplifier's input
+capacitance, and 2 kT / 250 fF over G1 for stage 2. The summing nodes and CMFB control nodes, which hold
+their levels by charge, are tied to their settled levels by large resistors for the operating point.
+
+| Term (uV rms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| noise_sampling_uv | 105.5 | 93.0 | 121.5 |
+| noise_amp1_uv | 95.4 | 81.5 | 121.4 |
+| noise_stage2_uv | 101.0 | 86.1 | 124.8 |
+| input_uv | 174.4 | 150.7 | 212.3 |
+
+The limit is 200 uV at tt, which holds with 26 uV to spare (`signoff sim signoff/brolift.toml noise
+--corner C`, schematic). The three terms are nearly equal, so no single one dominates the budget.
 
 ## Operating point
 
@@ -144,12 +188,24 @@ was kept, since the stack closes at both ends with this sizing.
 
 PD turns the pump off and opens the legs, ties the summing nodes to vsum and vsum to VSSA, puts the load
 gates and the PMOS biases at VDDA and the NMOS cascode gate at VSSA, and parks every plate on a reference.
-The low-Vt PMOS devices still conduct at ff and 125 C with their gates at VDDA, so a regular-Vt header cuts
-the supply of the loads and the PMOS replicas in PD. All control logic uses L = 0.25 um for low leakage.
+The low-Vt PMOS devices still conduct at ff and 125 C with their gates at VDDA, so regular-Vt headers cut
+the supply of the loads (XMhd) and of the two replica diodes (XMhdr) in PD. The replicas need a header of
+their own. Their gates and drains are pulled to VDDA in PD, so on a shared header they fed the loads through
+their channels at zero Vsg. Every regular-Vt PMOS that holds off VDDA in PD has L = 0.25 um, whose off current
+at 125 C is about 0.04 nA/um against 224 nA/um at 0.15 um, for a third less on current. This covers both
+headers, the bootstrap's XMtop (which holds the charged top plate off the switch gates) and its inverter
+PMOS. All control logic uses L = 0.25 um as well.
 PRESET holds the outputs at VCM, the summing nodes at vsum and vctl at its reference, so the first p2 after
 PRESET starts settled. IB alone charges the summing nodes, which takes about 0.3 us at ss_cold.
 
-In PD at ff, 1.98 V, 125 C, with the clocks low and PRESET high, the amplifier draws 3.4 uA from VDDA, the
-switch cell 0.01 uA and the two bootstraps 1.9 uA (a transient of the loops deck held in PD, schematic).
-The amplifier and the bootstraps are above the 1 uA a block that the power-down budget aims at. The
-remaining leakage sits in the low-Vt switches and the bootstrap pump, and is still open.
+VDDA current in PD of each stage-1 block, with the clocks low and PRESET high (a 2 us transient of the
+power-down scratch deck built from the loops testbench, averaged over its last 0.5 us, schematic):
+
+| Block | ff, 1.98 V, 125 C | tt, 1.8 V, 125 C | ss, 1.62 V, 125 C | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C |
+|---|---|---|---|---|---|
+| brolift_s1_ota | 10.3 nA | 3.5 nA | 1.7 nA | 0.06 nA | 0.04 nA |
+| brolift_s1_switch | 9.3 nA | 6.3 nA | 5.2 nA | 0.37 nA | 0.29 nA |
+| brolift_bootstrap, both | 0.87 nA | 0.41 nA | 0.30 nA | 0.02 nA | 0.02 nA |
+
+At ff and 125 C the amplifier drew 3.4 uA and the bootstraps 1.9 uA before the replicas got their own header
+and the long devices went in.

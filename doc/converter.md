@@ -1,0 +1,44 @@
+# Converter top level
+
+brolift_core wires the blocks of the other notes into the macro. The references come in through the pins
+and are decoupled by brolift_refdecap (20 pF between VREFP and VREFN, 20 pF from each reference and from
+VCM to VSSA), which recharges through the 25 ohm of a system source in about 0.5 ns. One 16-segment ladder
+serves all 21 comparators. brolift_bias gives each of the seven amplifiers its own 10 uA, and
+brolift_clkgen makes every phase from PHI1 and PHI2.
+
+## Clocks
+
+| Net | Made from | Use |
+|---|---|---|
+| p1e, p1eb | PHI1, gated by PD | stage-1 and odd-stage summing-node switches, so the sample is taken when p1e falls |
+| p1, p1b | p1e delayed about 0.6 ns | input switches of odd stages, amplify phase of even stages |
+| p2e, p2eb, p2, p2b | PHI2, the same way | even-stage sampling, odd-stage amplification |
+| cka | low while p1e is high | stage-1, stage-3, stage-5 and stage-7 comparators, which decide when p1e falls |
+| ckb | low while p2e is high | stage-2, stage-4, stage-6 and flash comparators |
+
+The late phase trails the early one by 0.6 ns at tt and 1.0 ns at ss, -40 C, 1.62 V, which leaves 0.65 ns
+of non-overlap from the 1.5 ns gap of the bench clock. In PD every phase and both comparator clocks are
+low. The drivers sit on sleep rails that PD cuts (see the failure note on the clock generator).
+
+## Power-down and wake-up
+
+PD reaches the bias, the clock generator, the ladder and every amplifier directly. PRESET comes from the
+logic, which holds it high while PD is high and for eight clocks after PD falls. Eight clocks cover the
+bias start (under 0.2 us at every corner in the bias bench) and the two clocks of preset that the
+amplifiers need. VALID rises 17 clocks after PD falls.
+
+## Start coefficients
+
+The logic resets eta1 and eta3 to the values that invert the stage-1 transfer at tt. The stage1_transfer
+bench converts a slow ramp across D1 = -1, 0 and +1 and fits the residue with a cubic. Its run at tt
+(`signoff sim signoff/brolift.toml stage1_transfer --corner tt`, schematic) gave a gain of 3.728 and a
+cubic term of -0.148 per V squared, so eta1 = 0.26824 and eta3 = 0.00049. rtl/brolift_start_coeffs.fit
+keeps those figures, and scripts/start_coeffs.py turns them into rtl/brolift_start_coeffs.svh.
+
+## Simulation cost
+
+The whole converter is about 1,800 transistors and 530 MIM capacitors. ngspice spends about 100 s
+expanding the netlist and then about 5 minutes of CPU per microsecond of converter time (KLU, one
+thread, 2 ns largest step). adc_sine therefore takes about an hour at tt and sets the length of a
+sign-off run. adc_dc holds each staircase level for one clock, since the level changes while the input
+switch is open and the next sampling phase tracks it for 48 ns. wakeup releases PD at 0.2 us.
