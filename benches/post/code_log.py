@@ -31,12 +31,16 @@ def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def read_codes(path):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise InputError(f"cannot read {path}: {error.strerror}") from None
+
+
+def read_codes(path):
+    path = Path(path)
+    text = read_text(path)
 
     rows = []
     for number, line in enumerate(text.splitlines(), 1):

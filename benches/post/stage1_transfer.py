@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from code_log import InputError, print_figure, run_folder
+from code_log import InputError, print_figure, read_text, run_folder
 
 VREF = 0.8
 MIN_POINTS = 12
@@ -15,10 +15,7 @@ MIN_SEGMENT_POINTS = 3
 
 def read_points(path):
     """(vin, vres, d1) rows from the transfer_point lines of an ngspice log."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path)
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
