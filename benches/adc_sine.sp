@@ -14,7 +14,8 @@ set num_threads=1
 * Words are valid from about 1.85 us. The record is the first 100 valid words.
 tran 0.5n 12.2u 0 2n
 meas tran iavg avg i(vdda) from=2u to=12u
-let pmw = -iavg*{vdd}*1e3
+meas tran vavg avg v(vdda) from=2u to=12u
+let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 .endc
 .end

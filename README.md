@@ -20,7 +20,45 @@ bits are the 10-bit code.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from simulation of the schematic netlists in ngspice (no layout is drawn yet).
+Run A is `signoff run signoff/brolift.toml` on a clean clone of commit ff92226, at tt, ss_cold and ff_hot
+(its spec/table.md). Its sine conversion was stopped before the end, because the deck's power line
+could not run, so the last two rows come from run B, `signoff sim signoff/brolift.toml adc_sine --corner tt`
+at commit ac2e1a7, whose stage-1 cells predate the power-down guards. In run B the SNDR figures were
+computed by benches/post/adc_sine.py from its code log, and the power from the average VDDA current that
+the deck measured. The rows of the pipeline model, the logic bench and the flow are not built yet and
+stand in signoff/pending.
+
+| Row | Limit | Worst (corner) | Range over corners | From |
+|---|---|---|---|---|
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 29.114 ns (ss_cold) | 12.314 to 29.114 | schematic |
+| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7571 V/V (ss_cold) | 3.6087 to 3.7571 | schematic |
+| Stage 1 amplifier, differential loop phase margin | at least 55 deg | 97.432 deg (tt) | 97.432 to 106.17 | schematic |
+| Stage 1 amplifier, common-mode loop phase margin | at least 55 deg | 93.466 deg (tt) | 93.466 to 99.55 | schematic |
+| Stage 2 amplifier, differential loop phase margin | at least 55 deg | 66.429 deg (ff_hot) | 66.429 to 76.749 | schematic |
+| Stage 2 amplifier, common-mode loop phase margin | at least 55 deg | 102.24 deg (ss_cold) | 102.24 to 109.01 | schematic |
+| Stage 3 amplifier, differential loop phase margin | at least 55 deg | 62.496 deg (ff_hot) | 62.496 to 71.683 | schematic |
+| Stage 3 amplifier, common-mode loop phase margin | at least 55 deg | 102.45 deg (ss_cold) | 102.45 to 109.16 | schematic |
+| Stage 4 amplifier, differential loop phase margin | at least 55 deg | 59.617 deg (ff_hot) | 59.617 to 67.747 | schematic |
+| Stage 4 amplifier, common-mode loop phase margin | at least 55 deg | 102.63 deg (ss_cold) | 102.63 to 109.9 | schematic |
+| Stage 5 amplifier, differential loop phase margin | at least 55 deg | 59.617 deg (ff_hot) | 59.617 to 67.747 | schematic |
+| Stage 5 amplifier, common-mode loop phase margin | at least 55 deg | 102.63 deg (ss_cold) | 102.63 to 109.9 | schematic |
+| Stage 6 amplifier, differential loop phase margin | at least 55 deg | 59.617 deg (ff_hot) | 59.617 to 67.747 | schematic |
+| Stage 6 amplifier, common-mode loop phase margin | at least 55 deg | 102.63 deg (ss_cold) | 102.63 to 109.9 | schematic |
+| Stage 7 amplifier, differential loop phase margin | at least 55 deg | 70.105 deg (ff_hot) | 70.105 to 76.549 | schematic |
+| Stage 7 amplifier, common-mode loop phase margin | at least 55 deg | 106.2 deg (ss_cold) | 106.2 to 113.72 | schematic |
+| Beta-multiplier reference within 5% of its final current, worst of supply ramps and power-down release | at most 2 us | 0.17291 us (ff_hot) | 0.071551 to 0.17291 | schematic |
+| Power-down release to the first valid code | at most 2 us | 1.7483 us (ss_cold) | 1.7483 | schematic |
+| Analog supply current in power-down at 125 C | at most 10 uA | 2.2826 uA (ff_hot temp=125) | 0.084362 to 2.2826 | schematic |
+| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 4.2584 LSB (ff_hot) | 0.8508 to 4.2584 | schematic |
+| Outputs unknown after reset in Icarus | at most 0 count | 0 count (tt) | 0 | RTL |
+| Input-referred noise, rms (.noise estimate) (stretch) | at most 200 uV | 174.44 uV (tt) | 174.44 | schematic |
+| Sampling-network SFDR at 4.9 MHz (stretch) | at least 66 dB | 80.342 dB (tt) | 80.342 to 85.523 | schematic |
+| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.923 LSB (ff_hot) | 31.923 to 31.987 | schematic |
+| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.70363 V (ss_cold) | 0.67631 to 0.70363 | schematic |
+| Over-range points at +-1.0 and +-1.05 FS whose word is not clipped with OVR set | at most 0 count | 0 count (tt) | 0 | schematic |
+| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 60.26 dB (tt) | 57.29 dB for the 10-bit code, SFDR 69.24 dB | schematic, run B |
+| Active analog power at 10 MS/s | at most 11 mW | 2.02 mW (tt) | 1.120 mA from VDDA | schematic, run B |
 
 ## Pins
 
