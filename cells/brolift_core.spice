@@ -31,29 +31,29 @@ Xfl r7p r7n t070 t090 t110 ckb df2 df1 df0 vdda vssa brolift_flash
 
 * WIRE LOADS
 * Residue lines run about 100 um between stages.
-Cw1p r1p vssa 10f
-Cw1n r1n vssa 10f
-Cw2p r2p vssa 8f
-Cw2n r2n vssa 8f
-Cw3p r3p vssa 8f
-Cw3n r3n vssa 8f
-Cw4p r4p vssa 8f
-Cw4n r4n vssa 8f
-Cw5p r5p vssa 8f
-Cw5n r5n vssa 8f
-Cw6p r6p vssa 8f
-Cw6n r6n vssa 8f
-Cw7p r7p vssa 8f
-Cw7n r7n vssa 8f
+Cw1p r1p vssa 10f $ wire
+Cw1n r1n vssa 10f $ wire
+Cw2p r2p vssa 8f $ wire
+Cw2n r2n vssa 8f $ wire
+Cw3p r3p vssa 8f $ wire
+Cw3n r3n vssa 8f $ wire
+Cw4p r4p vssa 8f $ wire
+Cw4n r4n vssa 8f $ wire
+Cw5p r5p vssa 8f $ wire
+Cw5n r5n vssa 8f $ wire
+Cw6p r6p vssa 8f $ wire
+Cw6n r6n vssa 8f $ wire
+Cw7p r7p vssa 8f $ wire
+Cw7n r7n vssa 8f $ wire
 * Clock trunks run across the whole pipeline.
-Cwc1 p1 vssa 50f
-Cwc2 p2 vssa 50f
-Cwc3 p1e vssa 50f
-Cwc4 p2e vssa 50f
-Cwc5 p1b vssa 50f
-Cwc6 p2b vssa 50f
-Cwc7 p1eb vssa 50f
-Cwc8 p2eb vssa 50f
-Cwc9 cka vssa 40f
-Cwc10 ckb vssa 40f
+Cwc1 p1 vssa 50f $ wire
+Cwc2 p2 vssa 50f $ wire
+Cwc3 p1e vssa 50f $ wire
+Cwc4 p2e vssa 50f $ wire
+Cwc5 p1b vssa 50f $ wire
+Cwc6 p2b vssa 50f $ wire
+Cwc7 p1eb vssa 50f $ wire
+Cwc8 p2eb vssa 50f $ wire
+Cwc9 cka vssa 40f $ wire
+Cwc10 ckb vssa 40f $ wire
 .ends
