@@ -21,3 +21,8 @@ sine: rtl
 
 signoff: rtl
 	signoff run signoff/brolift.toml
+
+# DATASHEET CURVE OF A SIGN-OFF RUN
+.PHONY: dc-plot
+dc-plot:
+	python3 scripts/plot_dc.py build/signoff/brolift/spec/adc_dc doc/plots/adc_dc_error.png

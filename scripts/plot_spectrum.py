@@ -21,7 +21,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", help="codes.txt of an adc_sine run")
     parser.add_argument("png")
-    parser.add_argument("--settle-codes", type=int, default=5)
+    parser.add_argument("--settle-codes", type=int, default=0)
     parser.add_argument("--title", default="adc_sine at tt, schematic")
     args = parser.parse_args(argv)
 

@@ -99,4 +99,7 @@ make signoff
 ```
 
 `make sine` converts the 4.9 MHz sine on transistors at tt and writes its spectrum to
-doc/plots/adc_sine_spectrum.png.
+doc/plots/adc_sine_spectrum.png. `make dc-plot`, after `make signoff`, draws the staircase error of each
+corner. doc/plots/adc_dc_error.png is that curve from run A. The sawtooth at ff_hot is the stage-1 gain
+error left by the typical-corner start coefficients (G1 of 3.61 there against 3.73 at tt), which the
+calibration engine is to remove.
