@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation. The first review
-worked concrete cases through ordinary operation, limits and mode changes, and the budgets. The second
-reread the plan against the specification. Each fault below was shown with a failing case. The last
+Two reviews of the plan, made by reading and hand calculation before design work, found the faults
+below. The first worked concrete cases through ordinary operation, limits and mode changes, and the
+budgets. The second read the plan against the specification. Each fault was shown with a failing case. The last
 column names the bench or test that now covers it, or says plainly that the part is not built yet.
 
 First review

@@ -1,4 +1,4 @@
-"""Helpers for the post-script tests: synthetic code logs and script runs."""
+"""Synthetic code logs and script runs for the post-script tests."""
 
 import os
 import subprocess
