@@ -11,10 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "pos
 from adc_sine import SIGNAL_BIN, record, spectrum_figures  # noqa: E402
 from code_log import InputError, read_codes  # noqa: E402
 
-import matplotlib  # noqa: E402
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+from plot_style import finish, new_axes  # noqa: E402
 
 
 def main(argv=None):
@@ -37,17 +34,12 @@ def main(argv=None):
     dbfs = 10 * np.log10(np.maximum(spectrum, 1e-20) / full_scale)
     frequency_mhz = np.arange(len(dbfs)) * 10.0 / len(codes)
 
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axes = new_axes()
     axes.vlines(frequency_mhz[1:], -120, dbfs[1:], linewidth=1.2)
     axes.plot(frequency_mhz[SIGNAL_BIN], dbfs[SIGNAL_BIN], "o", markersize=4)
     axes.set_xlim(0, 5)
     axes.set_ylim(-110, 5)
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("dBFS")
-    axes.set_title(f"{args.title}: SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB", fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.png)
+    finish(figure, axes, "Frequency (MHz)", "dBFS", f"{args.title}: SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dB", args.png)
     return 0
 
 

@@ -61,15 +61,20 @@ def words_of_levels(log, levels):
     return words
 
 
-def max_error_lsb(levels, words):
-    """Largest distance of a level's mean word from the line through the end levels."""
+def endpoint_errors(levels, words):
+    """Input and distance in 10-bit LSB of each in-range level's mean word from the line through the end levels."""
     vin = np.array([level["vin_v"] for level in levels])
     mean = np.array([dout.mean() for dout, _ in words])
     in_range = np.array([level["kind"] != "over_range" for level in levels])
     low, high = (index for index, level in enumerate(levels) if level["kind"] == "end")
     slope = (mean[high] - mean[low]) / (vin[high] - vin[low])
     line = mean[low] + slope * (vin - vin[low])
-    error = (mean - line)[in_range] / CODES_PER_LSB
+    return vin[in_range], (mean - line)[in_range] / CODES_PER_LSB
+
+
+def max_error_lsb(levels, words):
+    """Largest distance of a level's mean word from the line through the end levels."""
+    _, error = endpoint_errors(levels, words)
     return float(np.max(np.abs(error)))
 
 
