@@ -174,9 +174,10 @@ module brolift_logic #(
     end
 
     // POWER-DOWN AND WAKE-UP
-    // pd is asynchronous to clk. It raises preset and drops valid at once, and its
-    // release is counted in rising edges after a two-flop synchronizer, so clocks_awake
-    // equals the number of rising edges since pd fell.
+    // pd is asynchronous to clk. It clears the wake-up state at once, however short the
+    // pulse, and its release is counted in rising edges after a two-flop synchronizer,
+    // so clocks_awake equals the number of rising edges since pd fell.
+    logic       wake_rst_n;
     logic       pd_meta;
     logic       pd_sync;
     logic [4:0] clocks_awake;
@@ -184,19 +185,21 @@ module brolift_logic #(
     logic       preset_held;
     logic       valid_held;
 
+    assign wake_rst_n = rst_n & ~pd;
+
     assign clocks_awake_next = pd_sync ? 5'(SYNC_STAGES)
                              : clocks_awake < 5'(WAKE_CLOCKS) ? clocks_awake + 5'd1
                              : clocks_awake;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge wake_rst_n) begin
+        if (!wake_rst_n) begin
             pd_meta      <= 1'b1;
             pd_sync      <= 1'b1;
             clocks_awake <= '0;
             preset_held  <= 1'b1;
             valid_held   <= 1'b0;
         end else begin
-            pd_meta      <= pd;
+            pd_meta      <= 1'b0;
             pd_sync      <= pd_meta;
             clocks_awake <= clocks_awake_next;
             preset_held  <= pd_sync || clocks_awake_next < 5'(PRESET_CLOCKS);
@@ -204,7 +207,7 @@ module brolift_logic #(
         end
     end
 
-    assign preset = preset_held | pd;
-    assign valid  = valid_held & ~pd;
+    assign preset = preset_held;
+    assign valid  = valid_held;
 
 endmodule

@@ -16,6 +16,8 @@ module brolift_logic_tb;
     localparam real RESET_RELEASE = 130.0;
     localparam real PD_RISE = 30_030.0;
     localparam real PD_FALL = 32_070.0;
+    localparam real PULSE_RISE = 50_010.0;   // between two rising edges
+    localparam real PULSE_FALL = 50_090.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -200,6 +202,9 @@ module brolift_logic_tb;
     end
 
     // RESET AND POWER-DOWN
+    // Rising edges since reset release or pd release decide preset and valid.
+    integer edges_awake = 0;
+
     // Both edges of pd fall between clock edges, as an asynchronous pin would.
     initial begin
         #(RESET_RELEASE) rst_n = 1'b1;
@@ -209,10 +214,17 @@ module brolift_logic_tb;
         if (preset !== 1'b1) fail("preset still low 1 ns after pd rose");
         timing_checks += 2;
         #(PD_FALL - PD_RISE - 1.0) pd = 1'b0;
+        #(PULSE_RISE - PD_FALL) pd = 1'b1;
+        #1.0;
+        if (valid !== 1'b0) fail("valid still high 1 ns into a short pd pulse");
+        if (preset !== 1'b1) fail("preset still low 1 ns into a short pd pulse");
+        timing_checks += 2;
+        #(PULSE_FALL - PULSE_RISE - 1.0) pd = 1'b0;
     end
 
-    // Rising edges since reset release or pd release decide preset and valid.
-    integer edges_awake = 0;
+    // A pd pulse restarts the count even when no clock edge sees it.
+    always @(posedge pd) edges_awake = 0;
+
 
     always @(posedge clk) begin
         if (!rst_n || pd) edges_awake = 0;

@@ -37,7 +37,7 @@ def test_logic_bench_passes(tmp_path):
     ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
     ("d3_line <= {d3_line[1:0], d3};", "d3_line <= {d3_line[0], d3, d3};"),
     ("parameter int WAKE_CLOCKS   = 17", "parameter int WAKE_CLOCKS   = 16"),
-    ("assign valid  = valid_held & ~pd;", "assign valid  = valid_held;"),
+    ("assign wake_rst_n = rst_n & ~pd;", "assign wake_rst_n = rst_n;"),
     ("offset_code < 0 ? 12'd0", "offset_code < 0 ? 12'd4095"),
 ])
 def test_bench_catches_planted_slip(tmp_path, original, planted):
@@ -45,6 +45,19 @@ def test_bench_catches_planted_slip(tmp_path, original, planted):
     assert original in text
     values, _ = run_bench(tmp_path, text.replace(original, planted, 1))
     assert values["failures"] > 0
+
+
+def test_bench_catches_a_pd_pulse_seen_only_through_the_synchronizer(tmp_path):
+    text = RTL.read_text()
+    slips = [("negedge wake_rst_n) begin\n        if (!wake_rst_n) begin",
+              "negedge rst_n) begin\n        if (!rst_n) begin"),
+             ("pd_meta      <= 1'b0;", "pd_meta      <= pd;")]
+    for original, planted in slips:
+        assert original in text
+        text = text.replace(original, planted, 1)
+    values, output = run_bench(tmp_path, text)
+    assert values["failures"] > 0
+    assert "short pd pulse" in output or "after wake" in output
 
 
 def test_yosys_reads_the_logic():

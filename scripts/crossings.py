@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench at the crossings of the specification's ranges and write doc/crossings.md."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/brolift.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# CROSSINGS
+# name, locked corner, --at settings, passives (res, cap) that replace the corner's own
+CROSSINGS = (
+    ("ss_hot_low", "ss_cold", ("temp=125",), None),
+    ("ff_cold_low", "ff_hot", ("vdd=1.62", "temp=-40"), None),
+    ("ff_hot_low", "ff_hot", ("vdd=1.62",), None),
+    ("tt_res_high_cap_low", "tt", (), ("high", "low")),
+    ("tt_res_low_cap_high", "tt", (), ("low", "high")),
+)
+
+# FIGURES OF THE TABLE
+# bench, figure, lower bound, upper bound (None where the figure has no limit of its own)
+FIGURES = (
+    ("bias", "start_us", None, 2.0),
+    ("stage1", "gain", 3.2, 3.9),
+    ("stage1", "settle_ns", None, 42.0),
+    ("stage1", "cal_step_lsb", 31.0, 33.0),
+    ("stage1", "cal_residue_max_v", None, 0.8),
+    ("loops", "pm_dm_stage1", 55.0, None),
+    ("loops", "pm_cm_stage1", 55.0, None),
+    ("loops", "a0_stage1", None, None),
+    ("loops", "pm_dm_stage2", 55.0, None),
+    ("loops", "pm_cm_stage2", 55.0, None),
+    ("loops", "a0_stage2", None, None),
+    ("loops", "pm_dm_stage3", 55.0, None),
+    ("loops", "a0_stage3", None, None),
+    ("loops", "pm_dm_stage4", 55.0, None),
+    ("loops", "a0_stage4", None, None),
+    ("loops", "pm_dm_stage7", 55.0, None),
+    ("powerdown", "ipd_ua", None, 10.0),
+    ("stress", "max_device_v", None, 1.98),
+    ("s1cm", "output_cm_error_mv", -20.0, 20.0),
+    ("s1cm", "threshold_margin_mv", 0.0, None),
+)
+
+
+def passive_deck(text, res, cap):
+    """The deck with the typical passives of a tt run replaced by the given res and cap corners."""
+    replaced = text.replace("parameters_res_nom.spice", f"parameters_res_{res}.spice")
+    replaced = replaced.replace("parameters_cap_nom.spice", f"parameters_cap_{cap}.spice")
+    replaced = replaced.replace("rescap/res_typical__cap_typical", f"rescap/res_{res}__cap_{cap}")
+    if replaced.count(f"res_{res}") < 2 or f"parameters_cap_{cap}" not in replaced:
+        raise ValueError("the deck does not carry the typical passives that a tt run includes")
+    return replaced
+
+
+def figures_of(log_text):
+    values = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run_crossing(name, corner, settings, passives, benches, out, cores):
+    folder = out / name
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder), "-j", str(cores)]
+    for setting in settings:
+        command += ["--at", setting]
+    with open(out / f"{name}.log", "w") as log:
+        subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, check=False)
+
+    posts = {bench["name"]: bench.get("post") for bench in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
+    results = {}
+    for bench in benches:
+        runs = sorted((folder / "spec" / bench).glob("*/run.sp"))
+        if len(runs) != 1:
+            results[bench] = None
+            continue
+        run_folder = runs[0].parent
+        if passives:
+            deck = run_folder / "passives.sp"
+            deck.write_text(passive_deck(runs[0].read_text(), *passives))
+            log_path = run_folder / "passives.log"
+            with open(log_path, "w") as log:
+                subprocess.run(["ngspice", "-b", str(deck)], cwd=run_folder, stdout=log,
+                               stderr=subprocess.STDOUT, check=False)
+            if posts.get(bench):
+                environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+                with open(log_path, "a") as log:
+                    subprocess.run(posts[bench], shell=True, cwd=ROOT, env=environment, stdout=log,
+                                   stderr=subprocess.STDOUT, check=False)
+            text = log_path.read_text()
+        else:
+            text = (run_folder / "run.log").read_text()
+            post_log = run_folder / "post.log"
+            if post_log.exists():
+                text += post_log.read_text()
+        results[bench] = figures_of(text)
+    return results
+
+
+def verdict(value, low, high):
+    if low is not None and value < low:
+        return "MISSED"
+    if high is not None and value > high:
+        return "MISSED"
+    return ""
+
+
+def table(all_results, commands):
+    names = [crossing[0] for crossing in CROSSINGS]
+    lines = ["| Bench | Figure | Limit | " + " | ".join(names) + " |",
+             "|---|---|---|" + "---|" * len(names)]
+    for bench, figure, low, high in FIGURES:
+        limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
+        if low is not None and high is None:
+            limit = f"at least {low:g}"
+        if high is not None and low is None:
+            limit = f"at most {high:g}"
+        cells = []
+        for name in names:
+            results = all_results[name].get(bench)
+            if results is None:
+                cells.append("no run")
+            elif figure not in results:
+                cells.append("not printed")
+            else:
+                value = results[figure]
+                mark = verdict(value, low, high)
+                cells.append(f"{value:.4g} {mark}".strip())
+        lines.append(f"| {bench} | {figure} | {limit or 'none'} | " + " | ".join(cells) + " |")
+    lines += ["", "Commands of the runs:", ""]
+    lines += [f"- {name}: `{command}`" for name, command in commands]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "crossings.md")
+    parser.add_argument("--commit", default="")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+
+    benches = sorted({bench for bench, *_ in FIGURES})
+    all_results = {}
+    commands = []
+    for name, corner, settings, passives in CROSSINGS:
+        all_results[name] = run_crossing(name, corner, settings, passives, benches, arguments.out,
+                                         arguments.cores)
+        command = f"signoff sim {CONFIG} {' '.join(benches)} --corner {corner}"
+        command += "".join(f" --at {setting}" for setting in settings)
+        if passives:
+            command += f", then each tt deck again in ngspice with res {passives[0]} and cap {passives[1]}"
+        commands.append((name, command))
+
+    header = ("# Crossings\n\nGenerated by scripts/crossings.py (`make crossings`), which runs each block's "
+              "shortest testbench on the schematic at the crossings of the specification's ranges that "
+              "the three sign-off corners do not reach. These runs are outside CI. MISSED marks a figure "
+              "outside its limit, 'no run' a bench whose run is missing and 'not printed' a figure that "
+              "its bench did not print; each is a failure of the crossing, not a pass.\n\n")
+    if arguments.commit:
+        header += f"Run on commit {arguments.commit}.\n\n"
+    arguments.doc.write_text(header + table(all_results, commands))
+    missing = any(result is None for results in all_results.values() for result in results.values())
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
