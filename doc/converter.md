@@ -42,3 +42,25 @@ expanding the netlist and then about 5 minutes of CPU per microsecond of convert
 thread, 2 ns largest step). adc_sine therefore takes about an hour at tt and sets the length of a
 sign-off run. adc_dc holds each staircase level for one clock, since the level changes while the input
 switch is open and the next sampling phase tracks it for 48 ns. wakeup releases PD at 0.2 us.
+
+## Back-end gain in the SNDR budget
+
+The Miller amplifiers lose gain at low supply and high temperature. At ff, 125 C and 1.62 V the loops
+testbench (`signoff sim signoff/brolift.toml loops --corner ff_hot --at vdd=1.62`, schematic) gives an A0
+of 55.0 dB for stage 2, 54.4 dB for stage 3 and 52.6 dB for stages 4 to 7, against 61.4 to 63.3 dB at
+ff_hot and 1.98 V. The closed-loop gain errors are then 0.6 to 1.2%, which leaves a sawtooth of about
+0.17 mV rms at the input that the stage-1 coefficients cannot remove.
+
+We keep the amplifiers and carry this line in the budget instead of the 0.10 mV planned for A0 = 50 dB
+with a wider feedback factor.
+
+| Term, rms at the input | ff, 125 C, 1.62 V |
+|---|---|
+| Back-end quantization, rounding, thermal and calibration residue, as planned for ff_hot | 0.60 mV |
+| Uncorrected back-end gain error, from the A0 above | 0.17 mV |
+| Total for the 12-bit word | 0.625 mV, 58.1 dB |
+| Total for the 10-bit code (rounding to 10 bits in place of 12) | 0.763 mV, 56.4 dB |
+
+The 10-bit code keeps only 0.4 dB above the specification's 56 dB at this crossing, so the pipeline model
+must take the gain of each back-end stage from the loops testbench at its own corner rather than an
+ideal 2, and the model's SNDR row then carries the line at every corner.
