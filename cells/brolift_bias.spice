@@ -14,9 +14,10 @@ XM4 vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 
 * START-UP
 * Ms3 charges sx weakly while the core is dead, Ms1 then pulls vp low to inject current; once vn is up Ms2
-* holds sx low. Ms3 and Ms4 are long so that its standing current stays near 0.1 uA.
-XMs3 sx pd sy vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, off in PD
-XMs4 sy pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the weak pull-up
+* holds sx low. Ms3 is long so that its standing current stays near 0.1 uA. It is one device rather
+* than two in series, because the floating node between two off devices was pulled far below VSSA by
+* their channel charge when PD fell, which delayed the start pulse.
+XMs3 sx pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, off in PD
 XMs2 sx vn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against Ms3 once vn > Vt
 XMs1 vp sx vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vp down, so M3 feeds the diode side
 
