@@ -208,11 +208,12 @@ Cs1wxn s1xn 0 30f $ wire
 Cs1wsum s1vsum 0 10f $ wire
 * In the circuit the summing nodes and the CMFB control keep their p2 levels by charge, which
 * .op cannot see. Two DC servos stand in for that charge, through 10 Mohm: CF moves the summing
-* nodes by beta times the output common-mode error, and Cc and Cs move the control by their
-* share of the control node's capacitance, about 0.4 of it.
+* nodes by beta times the output common-mode error, and the reference loop of the amplifier
+* sets the control where the output common mode is VCM, so the second servo integrates that
+* error onto the control.
 * They belong to the testbench only. Their corners lie below 100 kHz, far under crossover.
 Es1srv s1srv 0 value={v(s1vsum) + 0.17 * ((v(s1yp) + v(s1yn)) / 2 - v(s1vcm))}
-Es1csv s1csv 0 value={v(s1cref) + 0.4 * ((v(s1yp) + v(s1yn)) / 2 - v(s1vcm))}
+Es1csv s1csv 0 value={v(s1ctl) + 0.01 * ((v(s1yp) + v(s1yn)) / 2 - v(s1vcm))}
 Rs1dcp s1sp s1srv 10Meg
 Rs1dcn s1sn s1srv 10Meg
 Rs1ctl s1ctl s1csv 10Meg

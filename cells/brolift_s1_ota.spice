@@ -12,7 +12,9 @@ XM4 outp ib xp vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=5.22 as=5.22 pd=3
 * GAIN SETTING
 * The cascodes alone give 41 to 42 dB at tt and ss_cold. This poly resistor across the outputs
 * brings A0 to about 38 dB there and narrows its spread over temperature, which keeps G1 clear of 3.9.
-XRsh outp outn vssa sky130_fd_pr__res_high_po w=0.35 l=406 $ about 400 kohm, 200 kohm a side to the virtual ground
+* It is split in two equal halves, whose middle cmx is the output common mode for the reference loop.
+XRsha outp cmx vssa sky130_fd_pr__res_high_po w=0.35 l=203 $ about 200 kohm, half of the 400 kohm across the outputs
+XRshb cmx outn vssa sky130_fd_pr__res_high_po w=0.35 l=203 $ matched to XRsha
 
 * PMOS CASCODES AND LOADS
 XM5 outn vbp yn vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ wide, Vsd near 0.15 V at the top of the swing
@@ -24,19 +26,46 @@ XM8 yp vctl vh vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=
 * IB times XRn puts the drain of XMbias where XM1 has its drain, because the 0.15 um devices
 * change their current strongly with Vds. The sink current times XRp sets the drain of XM7 the same way.
 * Both drops rise with temperature like Vdsat. XMref is a plain diode, because a low-Vt PMOS
-* at 125 C has too little Vsg to stack a cascode on it. Its current error only moves the
-* output common mode by a few mV under the CMFB.
+* at 125 C has too little Vsg to stack a cascode on it, so it only gives the reference loop
+* its start value.
 XRn ib vsum vssa sky130_fd_pr__res_high_po w=0.69 l=57 $ 27 kohm, 0.24 V at IB
 XMbc vsum ib xb vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ copy of XM3 at its current density
 XMbias xb vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ XM1 over 10, takes IB, its gate is the summing-node reference
 XMsinkr sr vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the load replica
-XMsinkrc vref ib sr vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
-XMref vref vref vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM7 over 5, its gate is the CMFB reference
+XMsinkrc vrd ib sr vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
+XMref vrd vrd vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM7 over 5, its gate is the start value of the CMFB reference
 XMsinkp sp2 vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the PMOS cascode bias, which the output kicks
 XMsinkpc vbp ib sp2 vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
 XRp vpb vbp vssa sky130_fd_pr__res_high_po w=0.69 l=28 $ 13.5 kohm, 0.24 V at 2 IB
 XMpb vpb vpb vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM5 over 5, so vbp sits one drop below a copy of its Vsg
 XCsum vsum vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds vsum against the kick of the summing-node switches
+
+* REFERENCE LOOP
+* The replica diode misses the load current by tens of percent, because its Vsd is its Vsg and
+* the input common mode moves the current of the tail-less pair. A slow amplifier therefore moves
+* the CMFB reference until the output common mode is VCM where stage 2 samples. Chs tracks the
+* middle of the output resistor in the sharing phase and holds its last value, and in the next
+* charge phase the amplifier integrates that value against VCM onto Cref and the load gates, which
+* are joined then. In the sharing phase its input sits on VCM. Integrating the live common mode
+* instead nulled its average over the amplify phase, which missed the end value by up to 16 mV.
+* PRESET starts the reference from the replica diode.
+XMes1 hs shr cmx vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks the output common mode in the sharing phase
+XMes2 hs shrb cmx vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks the output common mode in the sharing phase
+XMes7 hs preset vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held value starts at VCM
+XMes8 hs presetb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held value starts at VCM
+XChs hs vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, three times the amplifier's gate
+XMes3 ein chg hs vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held value to the amplifier in the charge phase
+XMes4 ein chgb hs vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held value to the amplifier in the charge phase
+XMes5 ein shr vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input on VCM in the sharing phase, so no current flows
+XMes6 ein shrb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input on VCM in the sharing phase, so no current flows
+XMea1 ea1 ein et vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, strong inversion for a wide linear range and a small offset
+XMea2 vref vcm et vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMea1
+XMep1 ea1 ea1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ mirror diode, wide and on VDDA so the output reaches 0.12 V under VDDA at ff_hot, long for a high output resistance
+XMep2 vref ea1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ matched to XMep1
+XMet et vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ IB/2.5 from vsum, off in PD, sets the integration step
+XCref vref vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds the reference while the load gates are away in p2
+XMst1 vref preset vrd vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start value in PRESET
+XMst2 vref presetb vrd vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start value in PRESET
 
 * CONTROL LOGIC
 * L = 0.25 um for low leakage in power-down at 125 C.
@@ -97,7 +126,8 @@ XMe1p vctl chgb vref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 XMhd vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=0.25 ad=43.5 as=43.5 pd=302 ps=302 $ load header, wide for a 10 mV drop at 190 uA
 XMhdr vhr pd vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ replica header, XMhd over 5
 XMpd1 vctl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loads off, long for little leakage onto vctl
-XMpd2 vref pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica and bias sources off
+XMpd2 vrd pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica and bias sources off
+XMpd6 vref pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reference off, long for little leakage onto Cref
 XMpd3 vsum pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair and sinks off
 XMpd4 vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate to a rail
 XMpd5 ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gate to a rail

@@ -25,12 +25,12 @@ Xota sn sp resp resn resp resn vcm vsum ctl cref p1 p2 preset pd ib vdda vssa br
 
 * SUB-ADC
 * Tap pairs are symmetric about 0.9 V and swapped for the negative thresholds.
-Xcmp0 vinp vinn t065 t115 cka d1_0 d1_0b vdda vssa brolift_comparator
-Xcmp1 vinp vinn t075 t105 cka d1_1 d1_1b vdda vssa brolift_comparator
-Xcmp2 vinp vinn t085 t095 cka d1_2 d1_2b vdda vssa brolift_comparator
-Xcmp3 vinp vinn t095 t085 cka d1_3 d1_3b vdda vssa brolift_comparator
-Xcmp4 vinp vinn t105 t075 cka d1_4 d1_4b vdda vssa brolift_comparator
-Xcmp5 vinp vinn t115 t065 cka d1_5 d1_5b vdda vssa brolift_comparator
+Xcmp0 vinp vinn t065 t115 vcm p1 p1b p2 p2b cka d1_0 d1_0b vdda vssa brolift_s1_comparator
+Xcmp1 vinp vinn t075 t105 vcm p1 p1b p2 p2b cka d1_1 d1_1b vdda vssa brolift_s1_comparator
+Xcmp2 vinp vinn t085 t095 vcm p1 p1b p2 p2b cka d1_2 d1_2b vdda vssa brolift_s1_comparator
+Xcmp3 vinp vinn t095 t085 vcm p1 p1b p2 p2b cka d1_3 d1_3b vdda vssa brolift_s1_comparator
+Xcmp4 vinp vinn t105 t075 vcm p1 p1b p2 p2b cka d1_4 d1_4b vdda vssa brolift_s1_comparator
+Xcmp5 vinp vinn t115 t065 vcm p1 p1b p2 p2b cka d1_5 d1_5b vdda vssa brolift_s1_comparator
 
 * WIRE LOADS
 Cwsp sp vssa 20f $ wire

@@ -1,0 +1,65 @@
+import re
+import subprocess
+import sys
+
+from post_records import ROOT
+
+SCRIPT = ROOT / "scripts" / "stage1_deck.py"
+DECK = ROOT / "benches" / "stage1.sp"
+
+
+def generate(tmp_path):
+    output = tmp_path / "stage1.sp"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--out", str(output)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return output.read_text()
+
+
+def pwl(text, name):
+    body = re.search(rf"^{name} \S+ 0 PWL\((.*?)\)", text, re.M).group(1).split()
+    return [(float(body[i].rstrip("n")), body[i + 1]) for i in range(0, len(body), 2)]
+
+
+def level(points, t):
+    value = None
+    for time, v in points:
+        if time <= t:
+            value = v
+    return value
+
+
+def test_committed_deck_is_the_generated_one(tmp_path):
+    assert generate(tmp_path) == DECK.read_text()
+
+
+def test_deck_says_it_is_generated(tmp_path):
+    lines = generate(tmp_path).splitlines()
+    assert lines[0] == "Brolift stage 1 testbench"
+    assert "scripts/stage1_deck.py" in lines[1]
+
+
+def test_gain_inputs_are_plus_and_minus_50_mv(tmp_path):
+    text = generate(tmp_path)
+    inp, inn = pwl(text, "Vinp"), pwl(text, "Vinn")
+    # third and fourth conversions start at 201 and 301.5 ns
+    assert abs(float(level(inp, 250)) - float(level(inn, 250)) - 0.05) < 1e-9
+    assert abs(float(level(inp, 350)) - float(level(inn, 350)) + 0.05) < 1e-9
+
+
+def test_residues_are_read_before_phi2_falls(tmp_path):
+    text = generate(tmp_path)
+    phi2 = pwl(text, "Vphi2")
+    for read in re.findall(r"find vres at=([\d.]+)n", text):
+        t = float(read)
+        assert level(phi2, t) == "{vdd}"
+        assert level(phi2, t + 0.7) == "0"
+
+
+def test_search_steps_halve_after_each_decision(tmp_path):
+    text = generate(tmp_path)
+    body = re.search(r"^Vstep step 0 PWL\((.*?)\)", text, re.M).group(1).split()
+    heights = sorted({float(body[i + 1]) for i in range(0, len(body), 2)} - {0.0}, reverse=True)
+    assert heights[0] == 0.024
+    assert len(heights) == 9
+    assert all(abs(a / b - 2) < 1e-4 for a, b in zip(heights, heights[1:]))

@@ -44,6 +44,11 @@ decision and broke the comparator.
   target. The first sizing (3/0.45 um inputs, minimum-length latch) gave 9.7 mV in 40 samples. The four input devices account for about 4 mV of the sigma, and the latch for most of
   the rest.
 - No static current flows in either clock state.
+- At the stage-2 thresholds one device of each pair works near its threshold voltage at ss_cold, so the
+  threshold follows the input common mode, about 1.5 mV for each mV at ss_cold. Stage 1 therefore holds
+  its output common mode within 20 mV of VCM, and the s1_cm testbench checks both stage-2 thresholds at
+  the live stage-1 output common mode. Stage 1 itself uses brolift_s1_comparator, which compares through
+  capacitors (see the stage-1 note).
 
 ## Ladder
 

@@ -12,8 +12,9 @@ array is the calibration DAC, and a group of four further units supplies the cal
 | brolift_bootstrap | one pump a side (CB = 0.5 pF, five MIM pieces) and twelve switch legs, one a bottom plate, sized with its capacitance |
 | brolift_s1_array | one side: 7 blocks of 16 Cu, the split block 8-4-2-1-1, step group of 4 Cu, CF of 32 Cu, 12 dummies |
 | brolift_s1_switch | summing-node switches, CF reset, DAC drivers of both sides, decision select and level decode |
-| brolift_s1_ota | tail-less telescopic cascode, its bias and the switched-capacitor CMFB |
-| brolift_stage1 | the parent: two bootstraps, two arrays, the switches, the amplifier and six brolift_comparator |
+| brolift_s1_ota | tail-less telescopic cascode, its bias, the switched-capacitor CMFB and the loop that sets its reference |
+| brolift_s1_comparator | one comparator of the sub-ADC: two input capacitors with their switches, a StrongARM latch and an SR latch |
+| brolift_stage1 | the parent: two bootstraps, two arrays, the switches, the amplifier and six brolift_s1_comparator |
 
 Cu = 7.8 fF (1.83 um square MIM), so CS = 1 pF, CF = 250 fF and the step is 31 fF a side. Every unit is
 its own instance.
@@ -26,6 +27,7 @@ its own instance.
 | brolift_s1_array | top b1 b2 b3 b4 b5 b6 b7 c8 c4 c2 c1 c0 st cf vssa |
 | brolift_s1_switch | sp sn resp resn vcm vsum vrefp vrefn, pb1..pb7 pc8 pc4 pc2 pc1 pc0 pst, nb1..nb7 nc8 nc4 nc2 nc1 nc0 nst, p1 p1b p1e p2 preset pd trk cal cal_step cal_down cal_level6..0 cal_d1_5..0 d1_5..0 vdda vssa |
 | brolift_s1_ota | inp inn outp outn senp senn vcm vsum vctl vref p1 p2 preset pd ib vdda vssa |
+| brolift_s1_comparator | inp inn refp refn vcm p1 p1b p2 p2b ck q qb vdda vssa |
 
 senp and senn are the CMFB sense inputs. The parent ties them to the outputs, and the loop testbench breaks
 the loop between the outputs and them. vctl and vref bring out the CMFB control and its reference for the loop testbench and
@@ -63,16 +65,35 @@ sits. This matters because the 0.15 um low-Vt devices change their current by mo
 | XM5, XM6 | pfet_01v8_lvt | 100/0.35 | PMOS cascodes |
 | XM7, XM8 | pfet_01v8_lvt | 100/0.35 | loads, gate at vctl |
 | XMbias, XMbc, XRn | | 6/0.15, 3.6/0.15, 27 kohm | IB diode stack, sets vsum and the NMOS cascode gate |
-| XMref | pfet_01v8_lvt | 20/0.35 | load replica at 2 IB, the CMFB reference |
+| XMref | pfet_01v8_lvt | 20/0.35 | load replica at 2 IB, the start value of the CMFB reference |
 | XMpb, XRp | pfet_01v8_lvt | 20/0.35, 13.5 kohm | PMOS cascode gate, one drop below a copy of its Vsg |
-| XRsh | res_high_po | 0.35/406, 400 kohm | across the outputs, sets A0 near 38 dB |
+| XRsha, XRshb | res_high_po | 0.35/203 each, 400 kohm in all | across the outputs, sets A0 near 38 dB, its middle cmx is the output common mode |
 | Cc, Cs | MIM | 80 fF, 40 fF | CMFB, Cs/Cc = 1/2 |
+| XMea1, XMea2 | nfet_01v8_lvt | 2/6 | reference-loop amplifier pair, cmx against VCM |
+| XMep1, XMep2 | pfet_01v8_lvt | 8/1 | its mirror, wide so the output reaches within 0.15 V of VDDA |
+| XMet | nfet_01v8_lvt | 2.4/0.15 | its tail, IB/2.5 from vsum |
+| XCref | MIM | 0.3 pF | holds the CMFB reference vref |
 | XMhd, XMhdr | pfet_01v8 | 300/0.25, 60/0.25 | regular-Vt headers of the PMOS loads and of the replicas, off in PD |
 
-The PMOS replica is a plain diode. A low-Vt PMOS at 125 C has only about 0.23 V of Vsg, too little to stack a
-cascode under the replica's gate. Its current error moves the output common mode by tens of mV, so vctl is
-tied to the reference in p1 and during PRESET, while the outputs sit at VCM, and every p2 starts from the
-same CMFB state. In p2 Cc and Cs sense the output common mode onto vctl.
+vctl is tied to the reference vref in p1 and during PRESET, while the outputs sit at VCM, so every p2 starts
+from the same CMFB state. In p2 Cc and Cs sense the output common mode onto vctl. This CMFB only copies the
+common-mode error onto the load gates, scaled by its capacitor share, so the output common mode is right
+only when vref is the load bias that the pair current asks for. A replica cannot give that bias. The PMOS
+replica is a plain diode, because a low-Vt PMOS at 125 C has only about 0.23 V of Vsg, too little to stack
+a cascode under its gate, and its Vsd is then its Vsg (0.62 V at ss_cold, 0.22 V at ff_hot) while the loads
+run at 0.18 V and 0.35 V. The pair has no tail, so the input common mode, which reaches the summing nodes
+through CS in p2, moves the pair current by tens of percent as well. With the diode as the reference the
+output common mode sat at 0.84 V at ss_cold and 0.99 V at ff_hot, and fell to 0.79 V with the input common
+mode 30 mV low (see the failure note on the stage-1 output common mode).
+
+A slow loop therefore sets vref. The 400 kohm resistor across the outputs is split in two, and its middle
+cmx is the output common mode. In the CMFB sharing phase an amplifier compares cmx with VCM and integrates
+the error onto the 0.3 pF of XCref, which holds vref. In the rest of the period its input sits on VCM,
+because during sampling the outputs fight the reset switches and sit some 25 mV away from VCM. The loop
+stops when the common mode of the amplify phase is VCM, whatever the corner and the input common mode.
+PRESET ties vref to the replica diode, so the loop starts within about 100 mV and removes most of the error
+in the first few conversions, well inside the nine that the logic waits after PRESET before it marks a word
+valid. The amplifier draws IB/2.5 from the replica header and is off in PD with the rest of the bias.
 
 The cascodes alone give 41 to 42 dB at tt and ss_cold, which put G1 within 0.08 of its 3.9 limit at
 ss_cold. A 400 kohm poly resistor across the outputs brings A0 to 38 to 39 dB there. It loads the hot corners
@@ -81,11 +102,72 @@ less, where the cascodes themselves are weaker, so it also narrows the spread of
 Every switch that passes a level near mid-rail (CF reset, CMFB, the summing-node switches) is a low-Vt
 device, because the regular-Vt PMOS has a threshold near 1 V and does not conduct at 0.9 V at 1.62 V and -40 C.
 
+## Sub-ADC
+
+Six brolift_s1_comparator decide D1 when p1e falls, at thresholds of -500, -300, -100, 100, 300 and 500 mV.
+Each compares the difference of its input with the difference of a tap pair from the ladder, symmetric
+about 0.9 V and swapped for the negative thresholds.
+
+Each side has a 100 fF capacitor. In p2 its bottom plate sits on the tap and its top plate on VCM. In p1
+the top plate floats and the bottom plate follows the input pin, so the latch gates sit at
+VCM + a(vinp - refp) and VCM + a(vinn - refn), with a near 0.85. One input pair then compares two small
+differences near VCM, whatever the input common mode. A pair on the pins and a pair on the taps, as in the
+comparator of the later stages, weighed one pin against one tap at the outer thresholds, where the pin on
+0.65 V left its device nearly off at ss_cold, and the threshold moved 2.25 mV for each mV of input common
+mode (see the failure note on the stage-1 comparator).
+
+- The latch and the SR latch are those of the later stages, with one pair of 4/0.6 um input devices.
+- The input switches are wide (8 um NMOS, 16 um PMOS). When the latch fires, the channel charge of the pair
+  kicks the floating plates, and through 1 um switches that kick reached 140 mV, more on the side whose
+  switch passed the higher level, and turned decisions over.
+- The taps return through two inverters after p2 rises and leave after p2 falls, so the top plates are
+  released first and the plates float while the latch decides.
+- The input-referred offset is not measured yet. From the 80-sample Monte Carlo run of the later-stage
+  comparator (7.4 mV sigma, about 4 mV of it from its four input devices) we expect about 7 mV at the
+  gates with two input devices, or 8 mV at the input after a = 0.85. The threshold margins below are
+  therefore held against the 30 mV (3 sigma) that the plan allows.
+
 ## Results
 
+### Input common mode
+
+The s1_cm testbench runs stage 1 with its clock generator, bias, ladder and the real stage 2 as load, at an
+input common mode vincm of 0.85 or 0.95 V, with one differential level a conversion from mid-scale to near
+full scale. It reads the output common mode where stage 2 samples, from the fifth conversion after PRESET
+on. A copy of each stage-1 comparator at vincm, and of each stage-2 comparator at the live common mode of
+the stage-1 outputs, finds its own threshold by halving a step of 24 mV nine times, which places it to
+0.1 mV. The margins are the room of the worst threshold to the edge of its redundancy, 100 mV in stage 1
+and 200 mV in stage 2, and the rows ask for the 30 mV that the plan allows for the 3-sigma comparator
+offset. Figures from `signoff sim signoff/brolift.toml s1_cm --corner C --at vincm=0.85,0.95`, schematic.
+
+| Figure | tt 0.85 | tt 0.95 | ss_cold 0.85 | ss_cold 0.95 | ff_hot 0.85 | ff_hot 0.95 | Limit |
+|---|---|---|---|---|---|---|---|
+| ocm_error_mv | 11.0 | 3.4 | 11.3 | 4.9 | 3.1 | 18.7 | at most 20 |
+| s1_margin_mv | 100.0 | 92.4 | 98.1 | 77.4 | 97.8 | 97.8 | at least 30 |
+| s2_margin_mv | 175.9 | 200.0 | 163.9 | 188.6 | 199.9 | 193.9 | at least 30 |
+| thr3, thr2, thr1 (mV) | -100.0, -300.0, -500.0 | -104.0, -307.6, -505.2 | -99.8, -299.8, -498.1 | -84.8, -277.4, -493.3 | -99.1, -298.2, -497.8 | -99.6, -299.6, -502.2 | -100, -300, -500 nominal |
+| stage-2 high threshold (mV) | 224.1 | 200.0 | 236.1 | 211.4 | 200.1 | 193.9 | 200 nominal |
+
+The stage-1 thresholds are symmetric about zero to the last digit, because the deck and the comparators
+are. At tt and 0.85 V all six land within 0.02 mV of nominal, which looks too regular and has not been
+traced. At ss_cold the three inner pairs move inwards
+by up to 22 mV at vincm = 0.95 V, which we have not traced yet. The output common mode starts up to 170 mV
+off at the first conversion after PRESET (ff_hot, 0.95 V) and is inside 20 mV from the fifth conversion.
+At ff_hot and 0.95 V it settles near +15 mV rather than zero, because the reference there lies within
+about 0.15 V of VDDA, where the loop amplifier's mirror leaves saturation. Each corner takes 5 to 11
+minutes of CPU for the two input common modes.
+
+### Residue, calibration and loops
+
+With the present cells, `signoff sim signoff/brolift.toml loops --corner C` (schematic) gives
+pm_dm_stage1 = 98.0 deg, pm_cm_stage1 = 94.7 deg and a0_stage1 = 38.4 dB at tt, 108.3 deg,
+101.1 deg and 39.0 dB at ss_cold, and 99.3 deg, 95.4 deg and 35.2 dB at ff_hot.
+
 Schematic figures from `signoff sim signoff/brolift.toml stage1 --corner C` and
-`signoff sim signoff/brolift.toml loops --corner C` with the testbenches as they stand. The stage1
-testbench loads stage 1 with the real stage 2 and takes about 3 minutes of CPU a corner.
+`signoff sim signoff/brolift.toml loops --corner C` with the testbenches as they stood before the sub-ADC
+and the reference loop changed (and the stage1 testbench's thresholds then came from a 7.7 mV staircase).
+The stage1 rows have not been rerun on the present cells yet, and the pm and a0 rows of the
+table are superseded by the figures above.
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
@@ -93,21 +175,21 @@ testbench loads stage 1 with the real stage 2 and takes about 3 minutes of CPU a
 | settle_ns | 19.6 | 29.4 | 12.3 | at most 42 |
 | cal_step_lsb | 31.99 | 31.93 | 31.93 | 32 nominal |
 | cal_residue_max_v | 0.699 | 0.704 | 0.676 | inside 0.8 |
-| thr1 .. thr3 (mV) | -454.6, -274.3, -94.0 | -462.3, -274.3, -94.0 | -446.9, -274.3, -94.0 | -500, -300, -100 nominal |
-| thr4 .. thr6 (mV) | 94.0, 274.3, 454.6 | 94.0, 274.3, 462.3 | 94.0, 274.3, 446.9 | 100, 300, 500 nominal |
 | pm_dm_stage1 (deg) | 97.4 | 106.1 | 99.3 | at least 55 |
 | pm_cm_stage1 (deg) | 93.4 | 99.5 | 95.2 | at least 55 |
 | a0_stage1 (dB) | 38.4 | 39.0 | 35.2 | 33 to 40 |
 
-The thresholds come from a replica of the sub-ADC on the same ladder and clock, in 7.7 mV steps, so each
-is known to about 4 mV. The comparators flip about 6% inside their nominal thresholds, which the 100 mV of
-redundancy absorbs. The settling worst case is always the full-scale input.
+The stage1 testbench is written by scripts/stage1_deck.py from its conversion schedule. Its thresholds
+come from the same halving search as in s1_cm, at an input common mode of 0.9 V, and it prints thr1 to
+thr6 in mV. The settling worst case is always the full-scale input.
 
-At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gives a gain of 3.53, 14.1 ns of settling and a step of 30.2 LSB, and the loops deck gives
-103.8 deg, 99.6 deg and 33.3 dB (ngspice on the kit's ff models, schematic).
+At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gave a gain of 3.53, 14.1 ns of settling and a
+step of 30.2 LSB, and the loops deck gave 103.8 deg, 99.6 deg and 33.3 dB (ngspice on the kit's ff models,
+schematic, before these changes).
 
-VDDA current of the stage-1 blocks at tt, averaged over two conversions of the stage1 deck with the blocks on their own supply sources: 225 uA
-for the amplifier, 9 uA for the switch cell and 8 uA for the two bootstraps, 0.24 mA in all.
+VDDA current of the stage-1 blocks at tt, averaged over two conversions of the stage1 deck with the blocks
+on their own supply sources, before these changes: 225 uA for the amplifier, 9 uA for the switch cell and
+8 uA for the two bootstraps, 0.24 mA in all. The reference loop adds 0.4 IB, about 4 uA at tt.
 
 ## Sampling network
 
@@ -156,7 +238,10 @@ The limit is 200 uV at tt, which holds with 26 uV to spare (`signoff sim signoff
 ## Operating point
 
 The amplifier in its p2 network with D1 = 0 and the outputs near VCM, from the operating point of the loops
-testbench with its DC servos. One side is shown. Vgs and Vds of the PMOS devices are magnitudes.
+testbench with its DC servos. One side is shown. Vgs and Vds of the PMOS devices are magnitudes. Both
+points were taken while the replica diode still set the CMFB reference, so the output common mode sits
+where that reference put it. The loops testbench now servos the control to an output common mode of VCM,
+as the reference loop does, and these tables have not been retaken.
 
 At ss, -40 C, 1.62 V (the ss_cold corner), output common mode 0.84 V:
 
