@@ -26,3 +26,15 @@ signoff: rtl
 .PHONY: dc-plot
 dc-plot:
 	python3 scripts/plot_dc.py build/signoff/brolift/spec/adc_dc doc/plots/adc_dc_error.png
+
+# MISMATCH AT TT, 30 SAMPLES
+# Each bench's failures are kept, so the record lists them too.
+MATCH_RUN = build/mismatch
+MATCH_COMMAND = signoff sim signoff/brolift.toml BENCH --corner tt --samples 30
+
+.PHONY: mismatch
+mismatch:
+	rm -rf $(MATCH_RUN)
+	-signoff sim signoff/brolift.toml s1_match --corner tt --samples 30 --out $(MATCH_RUN)/s1_match
+	-signoff sim signoff/brolift.toml s1_comparators --corner tt --samples 30 --out $(MATCH_RUN)/s1_comparators
+	python3 scripts/mismatch_record.py $(MATCH_RUN) doc/mismatch.md --command "$(MATCH_COMMAND)"

@@ -2,6 +2,10 @@ Brolift converter on transistors, 4.9 MHz sine at -1 dBFS
 
 .include benches/converter.inc
 
+* With reltol = 2e-3 and only the supply saved, the first 3 us took 28% less CPU than at the
+* defaults, and no word moved by more than 4 codes.
+.option reltol=2e-3
+
 * INPUT
 * 49 cycles in 100 samples at 10 MS/s, 0.713 V peak differential (-1 dBFS of 0.8 V).
 Vip vinp_src 0 sin(0.9 0.35652 4.9meg 0 0 0)
@@ -11,10 +15,13 @@ Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
-* Words are valid from about 1.85 us. The record is the first 100 valid words.
-tran 0.5n 12.2u 0 2n
-meas tran iavg avg i(vdda) from=2u to=12u
-meas tran vavg avg v(vdda) from=2u to=12u
+
+* Words are valid from 1.85 us. The record is the first 100 valid words, and the run ends
+* once the last of them is logged. Only the supply is kept for the power.
+save i(vdda) v(vdda)
+tran 0.5n 11.8u 0 2n
+meas tran iavg avg i(vdda) from=1.8u to=11.8u
+meas tran vavg avg v(vdda) from=1.8u to=11.8u
 let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 .endc

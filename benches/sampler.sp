@@ -10,7 +10,7 @@ Brolift stage 1 sampling network testbench
 .include cells/brolift_s1_ota.spice
 
 * RECORD
-* 15 cycles in 32 samples, 4.69 MHz, -1 dBFS, which keeps the run near ten minutes. The
+* 15 cycles in 32 samples, 4.69 MHz, -1 dBFS, which keeps the run under ten minutes. The
 * first sample is taken at 448 ns, once PRESET has been low for two periods.
 .param fin = 4.6875e6
 .param amp = 0.35649
@@ -82,7 +82,10 @@ option klu
 * The default tolerance leaves a few hundred microvolts of scatter on the held charge, about
 * the size of the spurs being measured, so it is tightened ten times.
 option reltol=1e-4
-tran 0.5n 3.7u 0 1n
+
+* Only the summing nodes are kept, and the run ends at the last sample.
+save sp sn
+tran 0.5n 3.6u 0 1n
 
 * SAMPLES
 * Each sample is read 1 ns before PHI2 falls at the pins, at the end of its hold. The

@@ -21,7 +21,6 @@ def main(argv=None):
     parser.add_argument("--title", default="adc_dc, schematic, start coefficients")
     args = parser.parse_args(argv)
 
-    levels = read_levels(DEFAULT_LEVELS)
     figure, axes = new_axes()
     corners = sorted(path for path in Path(args.runs).iterdir() if (path / "codes.txt").exists())
     if not corners:
@@ -29,6 +28,7 @@ def main(argv=None):
         return 1
     for corner in corners:
         try:
+            levels = read_levels(DEFAULT_LEVELS, corner.name)
             vin, error = endpoint_errors(levels, words_of_levels(read_codes(corner / "codes.txt"), levels))
         except InputError as problem:
             print(f"plot_dc: {corner.name}: {problem}", file=sys.stderr)

@@ -85,3 +85,15 @@ def test_missing_log_fails(tmp_path):
     result = run_post("adc_sine.py", tmp_path, "--settle-codes", 0)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_ten_bit_figure_ignores_the_two_lowest_bits(tmp_path):
+    ten_bit = np.floor(sine_codes() / 4).astype(int)
+    low_bits = np.tile([0, 3], 50)
+    write_codes(tmp_path, ten_bit * 4 + low_bits)
+    values = figures(run_post("adc_sine.py", tmp_path, "--settle-codes", 0))
+    spectrum = np.abs(np.fft.rfft(ten_bit - ten_bit.mean())) ** 2
+    spectrum[1:-1] *= 2
+    expected = 10 * np.log10(spectrum[49] / (spectrum[1:].sum() - spectrum[49]))
+    assert values["sndr10_db"] == pytest.approx(expected, abs=0.01)
+    assert values["sndr_db"] < values["sndr10_db"] - 3
