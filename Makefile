@@ -21,6 +21,7 @@ sine: rtl
 
 signoff: rtl
 	signoff run signoff/brolift.toml
+	signoff run signoff/mdac1.toml
 
 # DATASHEET CURVE OF A SIGN-OFF RUN
 .PHONY: dc-plot
@@ -38,3 +39,13 @@ mismatch:
 	-signoff sim signoff/brolift.toml s1_match --corner tt --samples 30 --out $(MATCH_RUN)/s1_match
 	-signoff sim signoff/brolift.toml s1_comparators --corner tt --samples 30 --out $(MATCH_RUN)/s1_comparators
 	python3 scripts/mismatch_record.py $(MATCH_RUN) doc/mismatch.md --command "$(MATCH_COMMAND)"
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+.PHONY: crossings
+crossings: rtl
+	python3 scripts/crossings.py --commit "$$(git rev-parse --short HEAD)"
+
+# STAIRCASE AT THE LOW END OF THE INPUT COMMON MODE
+.PHONY: staircase-cm
+staircase-cm: rtl
+	signoff sim signoff/brolift.toml adc_dc_cm --corner ss_cold --out build/staircase_cm

@@ -20,8 +20,17 @@ set num_threads=1
 * once the last of them is logged. Only the supply is kept for the power.
 save i(vdda) v(vdda)
 tran 0.5n 11.8u 0 2n
+
+* A run cut short would average a window that is not there.
+let tend = time[length(time) - 1]
+let iavg = 1
+let vavg = 0
 meas tran iavg avg i(vdda) from=1.8u to=11.8u
 meas tran vavg avg v(vdda) from=1.8u to=11.8u
+if iavg gt 0.5 | vavg lt 0.5 | tend lt 11.79u
+  echo "adc_sine: no average supply"
+  quit 1
+end
 let pmw = -iavg*vavg*1e3
 echo "power_mw = $&pmw"
 .endc

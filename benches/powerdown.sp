@@ -11,8 +11,19 @@ Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
+
+* Only the supply current is kept.
+save i(vdda)
 tran 0.5n 3u 0 2n
+
+* A run cut short would average a window that is not there.
+let tend = time[length(time) - 1]
+let iavg = 1
 meas tran iavg avg i(vdda) from=2u to=3u
+if iavg gt 0.5 | tend lt 2.99u
+  echo "powerdown: no average supply current"
+  quit 1
+end
 let ipd = -iavg*1e6
 echo "ipd_ua = $&ipd"
 .endc

@@ -12,6 +12,9 @@ Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
+
+* Words come from the logic's own log, so one node is kept.
+save vdda
 tran 0.5n 3.6u 0 2n
 .endc
 .end

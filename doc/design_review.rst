@@ -99,3 +99,120 @@ Second review
      - Medium
      - The model is to take the sampling harmonics from the sampler bench at each corner
      - not built yet (pipeline model); the sampler bench prints sfdr_db
+
+Review of the first circuit
+---------------------------
+
+A review of the circuit as built read the netlists, testbenches and logic, and backed its numbers with
+short single-block runs. Its cases, and the points taken from reading the runs, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Bootstrap discharge device XMg1 between the boosted gate and gate_x sees about 3.1 V while the
+       switch tracks 1.3 V at ff, 125 C, 1.98 V, and XMg3 3.1 V gate to source
+     - High
+     - The VDDA-gated XMg2 takes the boosted gate on its drain, with the clocked XMg1 and the PD device
+       XMg3 below it. XMbot now lets go of the bottom plate only once the gate is up, because the
+       floating plate fell 0.5 V below VSSA at the start of tracking and put 2.29 V on XMon
+     - stress at every corner (row device_voltage, devices on the pumped nodes); a planted fault puts
+       the old order back. The row is missed at ff_hot, where VDDA is 1.98 V itself and switching
+       edges couple 20 to 50 mV onto the nodes held at a rail (2.027 V), and stays on the pending list
+   * - Input common-mode window of about 25 mV at ss_cold: the outer stage-1 comparators weigh one pin
+       against one tap (2.25 mV of threshold for each mV of common mode), and the stage-1 output common
+       mode sits 58 mV low at ss_cold and 90 mV high at ff_hot
+     - High
+     - Stage 1 has its own comparator, brolift_s1_comparator, which holds each tap on a capacitor and
+       compares (vinp - refp) with (vinn - refn) near VCM. A slow loop sets the CMFB reference so that
+       the output common mode is VCM where stage 2 samples
+     - s1_cm at every corner with the input common mode at 0.85 and 0.95 V (rows
+       s1_output_common_mode, s1_threshold_margin, s2_threshold_margin); adc_dc_cm at ss_cold with the
+       common mode at 0.85 V, a record outside CI (`make staircase-cm`)
+   * - The adc_dc pairs sit at the nominal thresholds, 3 to 56 mV from the measured ones, so no pair
+       brackets a threshold and the half-resolved decision is never exercised
+     - Medium
+     - One table of levels for each corner, a pair 2 LSB either side of each threshold measured at that
+       corner (benches/stage1_thresholds.csv, written by scripts/adc_dc_levels.py from stage-1 runs), and a
+       post script that fails when a pair does not step D1 by exactly one
+     - adc_dc at every corner; tests/test_post_adc_dc.py
+   * - Miller A0 falls to 52.6 to 55.0 dB at ff, 125 C, 1.62 V, gain errors of 0.6 to 1.2%, about
+       0.17 mV rms that stage-1 calibration cannot remove
+     - Medium
+     - No change to the amplifiers. The line is carried in the SNDR budget (Converter top level, Back-end
+       gain in the SNDR budget): 58.1 dB for the 12-bit word and 56.4 dB for the 10-bit code at that
+       crossing. The pipeline model must take each stage's measured gain at its corner
+     - loops at ff, 125 C, 1.62 V in the crossings table; the model's SNDR row is not built yet
+   * - A PD pulse between two rising edges stops the bias but leaves VALID high and PRESET low
+     - High
+     - pd clears the wake-up state asynchronously, and only its release is synchronized
+     - tests/brolift_logic_tb.sv applies an 80 ns pulse between two edges and checks PRESET for 8
+       edges and VALID for 17; tests/test_logic.py plants the synchronous form and expects failures
+   * - The transistor sine is judged on the 12-bit word alone, while the 10-bit code gave 57.29 dB
+     - Medium
+     - Project row conversion_10bit holds adc_sine.sndr10_db at 56 dB or more
+     - adc_sine at tt
+   * - The 300 um single-finger header XMhd stops plain ngspice with the kit's binned models
+     - Low
+     - XMhd is netlisted as the fingers that the layout will draw
+     - tests/test_cells_plain_models.py runs every distinct device size of cells/ on the binned models
+   * - benches/stage1.sp carries script-written PWL values with no generator named
+     - Low
+     - scripts/stage1_deck.py writes the deck and the deck says so at its top; the adc_dc stimulus
+       names scripts/adc_dc_levels.py the same way
+     - tests/test_stage1_deck.py
+
+Review of the stage-1 change
+----------------------------
+
+The sampled-tap comparator of stage 1 and the loop that sets the CMFB reference changed the architecture,
+so one reviewer with no part in them read the requirements and the change, worked cases at ss_cold and
+ff_hot with short single-block runs and hand calculation, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The output common mode at ff_hot and an input common mode of 0.95 V sits at 18.8 mV against the
+       20 mV of its row, and the offset of the loop amplifier's pair (about 6 to 8 mV at 3 sigma, from
+       an assumed Avt of 5 mV um) is not in any mismatch run
+     - Medium
+     - None yet. The loop amplifier needs room to keep its mirror saturated with the reference 0.15 V
+       under VDDA, and the figure needs a mismatch row
+     - s1_cm at every corner (nominal only); on the pending list
+   * - The first word flagged valid after wake-up is conversion 4 of the reference loop, whose output
+       common-mode error is 22 to 25 mV at ss_cold 0.85 V and ff_hot 0.95 V, while the row counts from
+       conversion 5. The stage-2 thresholds move about 55 mV, inside their 200 mV redundancy
+     - Low
+     - None yet; a later first valid word or a faster loop start
+     - s1_cm prints the error of each conversion; wakeup at every corner checks the codes from the
+       first valid word; on the pending list
+   * - At ss_cold the tap switches of the sampled-tap comparator open 180 to 250 ps after p2 falls and
+       the top-plate reset 320 ps after it, so the tap level's channel charge is stored, up to about
+       10 mV at the 1.15 V tap
+     - Low
+     - None yet; the top-plate reset should be driven from the comparator's local p2 inverter
+     - the measured thresholds include it (s1_cm, s1_comparators); on the pending list
+   * - The plates do not float while the latch decides: p1 falls 0.48 ns (ff_hot) to 0.97 ns (ss_cold)
+       after p1e, and below 10 mV of overdrive the input switches open during regeneration. Decisions
+       at 0.5 mV were right at ff_hot. The cell comment and notes said otherwise
+     - Low
+     - The text is corrected
+     - s1_comparators decides 4 mV steps about each threshold
+   * - The stage-1 note described an earlier version of the reference loop
+     - Low
+     - The note is rewritten from the cell
+     - none needed
+
+Cases that hold, from the same review: power-down current of the amplifier and the six comparators
+0.19 uA at ff, 125 C, 1.98 V; p1e fall to cka rise 60 to 100 ps; comparator sampling 0.21 to 0.31 ns after
+p1e at ff_hot, at most 6.7 mV at 4.9 MHz and -1 dBFS; decisions made before p1 falls at ss_cold; ladder
+kickback under 0.3 mV by the end of p2; loop gain per conversion of about 1.3 to 1.5, below 2.

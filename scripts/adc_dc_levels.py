@@ -216,6 +216,8 @@ def main(argv=None):
                         help="measured stage-1 thresholds of every corner, mV")
     parser.add_argument("--stage1-runs", metavar="FOLDER",
                         help="rewrite the thresholds file first from the thr1 to thr6 lines of FOLDER/CORNER/run.log")
+    parser.add_argument("--runs-note", default="",
+                        help="the command that made the runs of --stage1-runs, for the thresholds file")
     parser.add_argument("--limits", default="signoff/brolift.limits.toml",
                         help="file whose corners the tables follow")
     parser.add_argument("--start-ns", type=float, default=1100.0 + STEP_PHASE_NS,
@@ -236,7 +238,7 @@ def main(argv=None):
         if args.stage1_runs:
             found = thresholds_of_runs(args.stage1_runs, corners)
             write_thresholds(args.thresholds, found,
-                             f"printed in {args.stage1_runs}/CORNER/run.log (schematic)")
+                             f"printed by {args.runs_note or args.stage1_runs + '/CORNER/run.log'} (schematic)")
         thresholds = read_thresholds(args.thresholds)
         missing = [name for name in corners if name not in thresholds]
         if missing:

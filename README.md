@@ -64,7 +64,7 @@ stand in signoff/pending.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VINP, VINN | in | analog input, 1.6 Vpp differential about 0.9 V |
+| VINP, VINN | in | analog input, 1.6 Vpp differential, common mode 0.85 to 0.95 V |
 | VREFP, VREFN, VCM | in | 1.3 V, 0.5 V and 0.9 V references from the system, decoupled inside the macro |
 | PHI1, PHI2 | in | non-overlapping 10 MHz clock phases |
 | PD | in | power-down, active high; the logic keeps its coefficients |

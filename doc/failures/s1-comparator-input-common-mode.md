@@ -15,6 +15,7 @@ the common mode moved that pin as if it were signal.
 so one pair compares (vinp - refp) with (vinn - refn), both near VCM. The first version, with 1 um
 input switches, decided backwards: when the latch fired, the channel charge of the pair kicked the
 floating plates by up to 140 mV, and more on the side whose switch passed the higher level. Input
-switches of 8 um (NMOS) and 16 um (PMOS) keep that kick under 10 mV and alike on both sides. The
-taps return in p2 after two inverter delays, so the plates float while the latch decides and the top
-plates are released before the taps.
+switches of 8 um (NMOS) and 16 um (PMOS) keep that kick under 10 mV and alike on both sides. They
+are still on while the latch decides, because p1 falls 0.48 ns (ff_hot) to 0.97 ns (ss_cold) after
+p1e, so the wide switches work by holding the plates through the kick rather than by letting them
+float. The taps return in p2 after two inverter delays.
