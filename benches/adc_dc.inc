@@ -14,7 +14,8 @@
 .csparam dc_vdd = {vdd}
 
 Vpd pd_src 0 0
-Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
+* Reset is released at 50 ns, so that VALID, 18 rising edges later, still rises at 1.8 us.
+Vrst rst_src 0 pwl(0 0 50n 0 50.5n {vdd})
 
 .control
 set num_threads=1

@@ -11,7 +11,8 @@ Brolift converter on transistors, 4.9 MHz sine at -1 dBFS
 Vip vinp_src 0 sin(0.9 0.35652 4.9meg 0 0 0)
 Vin vinn_src 0 sin(0.9 -0.35652 4.9meg 0 0 0)
 Vpd pd_src 0 0
-Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
+* Reset is released at 50 ns, so that VALID, 18 rising edges later, still rises at 1.8 us.
+Vrst rst_src 0 pwl(0 0 50n 0 50.5n {vdd})
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 * Each deck that includes this drives vinp_src, vinn_src, pd_src and rst_src.
 
 .include cells/brolift_stage1.spice
+.include cells/brolift_mdac1.spice
 .include cells/brolift_stage15.spice
 .include cells/brolift_flash.spice
 .include cells/brolift_core.spice

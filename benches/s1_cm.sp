@@ -1,5 +1,6 @@
 Brolift stage 1 against the input common mode
 .include cells/brolift_stage1.spice
+.include cells/brolift_mdac1.spice
 .include cells/brolift_stage15.spice
 
 * SUPPLY AND REFERENCES

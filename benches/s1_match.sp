@@ -3,6 +3,7 @@ Brolift stage-1 gain and calibration step under mismatch
 * Stage 1 loaded by the real stage 2, as in the stage1 testbench, through two input conversions
 * for the gain and six calibration conversions for the step, one clock each.
 .include cells/brolift_stage1.spice
+.include cells/brolift_mdac1.spice
 .include cells/brolift_stage15.spice
 
 * SUPPLY AND REFERENCES

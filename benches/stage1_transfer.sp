@@ -1,6 +1,7 @@
 Brolift stage-1 residue transfer for the start coefficients
 
 .include cells/brolift_stage1.spice
+.include cells/brolift_mdac1.spice
 .include cells/brolift_stage15.spice
 
 * SUPPLY AND REFERENCES

@@ -10,7 +10,8 @@ XCn gn bn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to XCp
 
 * SWITCHES
 * Every switch passes a level between 0.35 and 1.45 V, so all are low-Vt transmission gates.
-* The taps return only in p2, so the plates float while the latch decides after p1e falls.
+* The input switches stay on until p1 falls, 0.5 to 1 ns after p1e, so they hold the plates
+* through the latch's kick. The taps return only in p2.
 * They follow p2 through two inverters, so the top plates are released first and the tap
 * switches' charge lands on driven bottom plates.
 XMdp p2x p2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay inverter

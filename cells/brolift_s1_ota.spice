@@ -123,8 +123,20 @@ XMe1p vctl chgb vref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 * are pulled to VDDA and would feed the load supply through their channels. Both headers have
 * L = 0.25 um, where the off current at 125 C is several thousand times lower than at 0.15 um.
 * Their widths follow the 20 IB and 4 IB they carry, so both drop the same 10 mV.
-XMhd vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=300 l=0.25 ad=43.5 as=43.5 pd=302 ps=302 $ load header, wide for a 10 mV drop at 190 uA
-XMhdr vhr pd vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ replica header, XMhd over 5
+* Both are netlisted as the 30 um fingers of their layout, ten and two, because the kit's
+* binned models have no bin for a single 300 um finger.
+XMhd1 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger, ten make 300 um for a 10 mV drop at 190 uA
+XMhd2 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd3 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd4 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd5 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd6 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd7 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd8 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd9 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhd10 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
+XMhdr1 vhr pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ replica header finger, two make XMhd over 5
+XMhdr2 vhr pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ replica header finger
 XMpd1 vctl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loads off, long for little leakage onto vctl
 XMpd2 vrd pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica and bias sources off
 XMpd6 vref pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reference off, long for little leakage onto Cref

@@ -151,7 +151,7 @@ short single-block runs. Its cases, and the points taken from reading the runs, 
      - High
      - pd clears the wake-up state asynchronously, and only its release is synchronized
      - tests/brolift_logic_tb.sv applies an 80 ns pulse between two edges and checks PRESET for 8
-       edges and VALID for 17; tests/test_logic.py plants the synchronous form and expects failures
+       edges and VALID for 18; tests/test_logic.py plants the synchronous form and expects failures
    * - The transistor sine is judged on the 12-bit word alone, while the 10-bit code gave 57.29 dB
      - Medium
      - Project row conversion_10bit holds adc_sine.sndr10_db at 56 dB or more
@@ -192,9 +192,10 @@ ff_hot with short single-block runs and hand calculation, and reported the fault
        common-mode error is 22 to 25 mV at ss_cold 0.85 V and ff_hot 0.95 V, while the row counts from
        conversion 5. The stage-2 thresholds move about 55 mV, inside their 200 mV redundancy
      - Low
-     - None yet; a later first valid word or a faster loop start
-     - s1_cm prints the error of each conversion; wakeup at every corner checks the codes from the
-       first valid word; on the pending list
+     - VALID rises 18 clocks after PD falls instead of 17, so the first valid word is conversion 5. The
+       wakeup testbench at ss_cold had found the first valid word 1.25 LSB off with 17
+     - wakeup at every corner checks the codes from the first valid word; the logic testbench checks
+       the count of 18
    * - At ss_cold the tap switches of the sampled-tap comparator open 180 to 250 ps after p2 falls and
        the top-plate reset 320 ps after it, so the tap level's channel charge is stored, up to about
        10 mV at the 1.15 V tap

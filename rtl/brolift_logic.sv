@@ -2,7 +2,7 @@
 
 module brolift_logic #(
     parameter int PRESET_CLOCKS = 8,   // bias start and two clocks of preset
-    parameter int WAKE_CLOCKS   = 17   // preset, amplifier recovery and pipeline latency
+    parameter int WAKE_CLOCKS   = 18   // preset, stage-1 reference loop, amplifier recovery and pipeline latency
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -15,12 +15,13 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # CROSSINGS
 # name, locked corner, --at settings, passives (res, cap) that replace the corner's own
+# s1_cm takes the low end of the input common mode, which the other benches ignore.
 CROSSINGS = (
-    ("ss_hot_low", "ss_cold", ("temp=125",), None),
-    ("ff_cold_low", "ff_hot", ("vdd=1.62", "temp=-40"), None),
-    ("ff_hot_low", "ff_hot", ("vdd=1.62",), None),
-    ("tt_res_high_cap_low", "tt", (), ("high", "low")),
-    ("tt_res_low_cap_high", "tt", (), ("low", "high")),
+    ("ss_hot_low", "ss_cold", ("temp=125", "vincm=0.85"), None),
+    ("ff_cold_low", "ff_hot", ("vdd=1.62", "temp=-40", "vincm=0.85"), None),
+    ("ff_hot_low", "ff_hot", ("vdd=1.62", "vincm=0.85"), None),
+    ("tt_res_high_cap_low", "tt", ("vincm=0.85",), ("high", "low")),
+    ("tt_res_low_cap_high", "tt", ("vincm=0.85",), ("low", "high")),
 )
 
 # FIGURES OF THE TABLE
@@ -44,8 +45,10 @@ FIGURES = (
     ("loops", "pm_dm_stage7", 55.0, None),
     ("powerdown", "ipd_ua", None, 10.0),
     ("stress", "max_device_v", None, 1.98),
-    ("s1cm", "output_cm_error_mv", -20.0, 20.0),
-    ("s1cm", "threshold_margin_mv", 0.0, None),
+    ("stress", "logic_max_v", None, None),
+    ("s1_cm", "ocm_error_mv", None, 20.0),
+    ("s1_cm", "s1_margin_mv", 30.0, None),
+    ("s1_cm", "s2_margin_mv", 30.0, None),
 )
 
 

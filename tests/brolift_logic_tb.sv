@@ -12,7 +12,7 @@ module brolift_logic_tb;
     localparam int  SAMPLES = 840;
     localparam int  LATENCY_CLOCKS = 6;   // sampling edge to the falling edge that reads the word
     localparam int  PRESET_CLOCKS = 8;
-    localparam int  WAKE_CLOCKS = 17;
+    localparam int  WAKE_CLOCKS = 18;
     localparam real RESET_RELEASE = 130.0;
     localparam real PD_RISE = 30_030.0;
     localparam real PD_FALL = 32_070.0;

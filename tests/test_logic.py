@@ -36,7 +36,7 @@ def test_logic_bench_passes(tmp_path):
 @pytest.mark.parametrize("original, planted", [
     ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
     ("d3_line <= {d3_line[1:0], d3};", "d3_line <= {d3_line[0], d3, d3};"),
-    ("parameter int WAKE_CLOCKS   = 17", "parameter int WAKE_CLOCKS   = 16"),
+    ("parameter int WAKE_CLOCKS   = 18", "parameter int WAKE_CLOCKS   = 17"),
     ("assign wake_rst_n = rst_n & ~pd;", "assign wake_rst_n = rst_n;"),
     ("offset_code < 0 ? 12'd0", "offset_code < 0 ? 12'd4095"),
 ])

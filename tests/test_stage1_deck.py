@@ -63,3 +63,42 @@ def test_search_steps_halve_after_each_decision(tmp_path):
     assert heights[0] == 0.024
     assert len(heights) == 9
     assert all(abs(a / b - 2) < 1e-4 for a, b in zip(heights, heights[1:]))
+
+
+def test_no_source_segment_is_shorter_than_an_edge(tmp_path):
+    text = generate(tmp_path)
+    names = re.findall(r"^(V\S+) \S+ 0 PWL\(", text, re.M)
+    assert {"Vphi1", "Vphi2", "Vinp", "Vstep", "Vcal"} <= set(names)
+    for name in names:
+        times = [t for t, _ in pwl(text, name)]
+        assert times[0] == 0
+        assert min(b - a for a, b in zip(times, times[1:])) >= 0.5 - 1e-9, name
+
+
+def test_search_step_areas_halve(tmp_path):
+    text = generate(tmp_path)
+    body = re.search(r"^Vstep step 0 PWL\((.*?)\)", text, re.M).group(1).split()
+    points = [(float(body[i].rstrip("n")), float(body[i + 1])) for i in range(0, len(body), 2)]
+    areas = []
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        area += (v0 + v1) / 2 * (t1 - t0)
+        if v1 == 0 and v0 != 0:
+            areas.append(area)
+            area = 0.0
+    assert len(areas) == 9
+    assert abs(areas[0] - 0.024 * 10) < 1e-9
+    assert all(abs(a / b - 2) < 1e-6 for a, b in zip(areas, areas[1:]))
+
+
+def test_searching_sources_read_the_steps_of_vstep_and_end_flat(tmp_path):
+    text = generate(tmp_path)
+    body = re.search(r"^\.func steps\(t\) \{pwl\(t, (.*?)\)\}", text, re.M).group(1).split(", ")
+    function = [(float(body[i].rstrip("n")), body[i + 1]) for i in range(0, len(body), 2)]
+    vstep = [(t, v) for t, v in pwl(text, "Vstep")]
+    assert [(t, float(v)) for t, v in function[:-1]] == [(t, float(v)) for t, v in vstep]
+    end = float(re.search(r"^tran 1n ([\d.]+)n", text, re.M).group(1))
+    assert function[-1][0] > end and float(function[-1][1]) == 0 and float(function[-2][1]) == 0
+    sources = re.findall(r"^Bs\d .*$", text, re.M)
+    assert len(sources) == 6
+    assert all("steps(time)" in line and "v(step)" not in line for line in sources)

@@ -25,7 +25,7 @@ low. The drivers sit on sleep rails that PD cuts (see the failure note on the cl
 PD reaches the bias, the clock generator, the ladder and every amplifier directly. PRESET comes from the
 logic, which holds it high while PD is high and for eight clocks after PD falls. Eight clocks cover the
 bias start (under 0.2 us at every corner in the bias bench) and the two clocks of preset that the
-amplifiers need. VALID rises 17 clocks after PD falls.
+amplifiers need. VALID rises 18 clocks after PD falls, so the first valid word is the fifth conversion of the stage-1 reference loop after PRESET.
 
 ## Start coefficients
 

@@ -69,11 +69,13 @@ sits. This matters because the 0.15 um low-Vt devices change their current by mo
 | XMpb, XRp | pfet_01v8_lvt | 20/0.35, 13.5 kohm | PMOS cascode gate, one drop below a copy of its Vsg |
 | XRsha, XRshb | res_high_po | 0.35/203 each, 400 kohm in all | across the outputs, sets A0 near 38 dB, its middle cmx is the output common mode |
 | Cc, Cs | MIM | 80 fF, 40 fF | CMFB, Cs/Cc = 1/2 |
-| XMea1, XMea2 | nfet_01v8_lvt | 2/6 | reference-loop amplifier pair, cmx against VCM |
-| XMep1, XMep2 | pfet_01v8_lvt | 8/1 | its mirror, wide so the output reaches within 0.15 V of VDDA |
+| XChs | MIM | 0.2 pF | tracks cmx in the sharing phase and holds its last value |
+| XMea1, XMea2 | nfet_01v8_lvt | 4/3 | reference-loop amplifier pair, held cmx against VCM |
+| XMep1, XMep2 | pfet_01v8_lvt | 64/2 | its mirror on VDDA, wide so the output reaches within 0.12 V of VDDA at ff_hot |
 | XMet | nfet_01v8_lvt | 2.4/0.15 | its tail, IB/2.5 from vsum |
-| XCref | MIM | 0.3 pF | holds the CMFB reference vref |
-| XMhd, XMhdr | pfet_01v8 | 300/0.25, 60/0.25 | regular-Vt headers of the PMOS loads and of the replicas, off in PD |
+| XCref | MIM | 1 pF | holds the CMFB reference vref |
+| XMhd1 to XMhd10 | pfet_01v8 | 30/0.25 each, 300 in all | regular-Vt header of the PMOS loads, off in PD |
+| XMhdr1, XMhdr2 | pfet_01v8 | 30/0.25 each, 60 in all | regular-Vt header of the replicas, off in PD |
 
 vctl is tied to the reference vref in p1 and during PRESET, while the outputs sit at VCM, so every p2 starts
 from the same CMFB state. In p2 Cc and Cs sense the output common mode onto vctl. This CMFB only copies the
@@ -87,13 +89,19 @@ output common mode sat at 0.84 V at ss_cold and 0.99 V at ff_hot, and fell to 0.
 mode 30 mV low (see the failure note on the stage-1 output common mode).
 
 A slow loop therefore sets vref. The 400 kohm resistor across the outputs is split in two, and its middle
-cmx is the output common mode. In the CMFB sharing phase an amplifier compares cmx with VCM and integrates
-the error onto the 0.3 pF of XCref, which holds vref. In the rest of the period its input sits on VCM,
-because during sampling the outputs fight the reset switches and sit some 25 mV away from VCM. The loop
-stops when the common mode of the amplify phase is VCM, whatever the corner and the input common mode.
-PRESET ties vref to the replica diode, so the loop starts within about 100 mV and removes most of the error
-in the first few conversions, well inside the nine that the logic waits after PRESET before it marks a word
-valid. The amplifier draws IB/2.5 from the replica header and is off in PD with the rest of the bias.
+cmx is the output common mode. XChs tracks cmx through the CMFB sharing phase and holds its value at the
+end of p2, where stage 2 samples. In the next charge phase an amplifier integrates that held value against
+VCM onto the 1 pF of XCref and the load gates, which are joined then. In the sharing phase the amplifier's
+input sits on VCM, so no current flows. The live common mode is not used, because during sampling the
+outputs fight the reset switches and sit some 25 mV away from VCM, and its average over the amplify phase
+missed the end value by up to 16 mV. The loop stops when the common mode at the end of the amplify phase
+is VCM, whatever the corner and the input common mode. PRESET ties vref to the replica diode, so the loop
+starts up to 171 mV away (ff_hot, 0.95 V) and brings the error inside 20 mV by the fifth conversion. The
+logic marks words valid from the tenth rising edge after PRESET falls, whose word is that fifth conversion,
+because the fourth still read 22 to 25 mV at ss_cold and ff_hot in the s1_cm runs. The amplifier draws IB/2.5 through
+its mirror on VDDA, and in PD its tail is off and vref is pulled to VDDA. At ff, 1.98 V and 125 C in PD
+its mirror then carries 1.2 nA and its tail 2.4 nA (a copy of the powerdown deck at ff_hot and 125 C
+that saves those device currents, schematic).
 
 The cascodes alone give 41 to 42 dB at tt and ss_cold, which put G1 within 0.08 of its 3.9 limit at
 ss_cold. A 400 kohm poly resistor across the outputs brings A0 to 38 to 39 dB there. It loads the hot corners
@@ -120,12 +128,14 @@ mode (see the failure note on the stage-1 comparator).
 - The input switches are wide (8 um NMOS, 16 um PMOS). When the latch fires, the channel charge of the pair
   kicks the floating plates, and through 1 um switches that kick reached 140 mV, more on the side whose
   switch passed the higher level, and turned decisions over.
-- The taps return through two inverters after p2 rises and leave after p2 falls, so the top plates are
-  released first and the plates float while the latch decides.
-- The input-referred offset is not measured yet. From the 80-sample Monte Carlo run of the later-stage
-  comparator (7.4 mV sigma, about 4 mV of it from its four input devices) we expect about 7 mV at the
-  gates with two input devices, or 8 mV at the input after a = 0.85. The threshold margins below are
-  therefore held against the 30 mV (3 sigma) that the plan allows.
+- The taps return through two inverters after p2 rises and leave after p2 falls, which is meant to
+  release the top plates first. At ss_cold the tap switches open 180 to 250 ps after p2 falls and the
+  top-plate reset 320 ps after it, so the tap level's channel charge is stored (up to about 10 mV at
+  the 1.15 V tap). The measured thresholds include it, and the fault is on the pending list. The input switches are still on while the latch decides, because p1 falls 0.48 ns
+  (ff_hot) to 0.97 ns (ss_cold) after p1e, so they hold the plates through the kick.
+- The input-referred offset of one comparator with its tap is 4.7 mV sigma over 8 mismatch samples at tt
+  (`signoff sim signoff/brolift.toml s1_comparators --corner tt`, schematic). The threshold margins below
+  are held against the 30 mV (3 sigma) that the plan allows.
 
 ## Results
 
@@ -163,25 +173,25 @@ With the present cells, `signoff sim signoff/brolift.toml loops --corner C` (sch
 pm_dm_stage1 = 98.0 deg, pm_cm_stage1 = 94.7 deg and a0_stage1 = 38.4 dB at tt, 108.3 deg,
 101.1 deg and 39.0 dB at ss_cold, and 99.3 deg, 95.4 deg and 35.2 dB at ff_hot.
 
-Schematic figures from `signoff sim signoff/brolift.toml stage1 --corner C` and
-`signoff sim signoff/brolift.toml loops --corner C` with the testbenches as they stood before the sub-ADC
-and the reference loop changed (and the stage1 testbench's thresholds then came from a 7.7 mV staircase).
-The stage1 rows have not been rerun on the present cells yet, and the pm and a0 rows of the
-table are superseded by the figures above.
+The stage1 testbench is written by scripts/stage1_deck.py from its conversion schedule. Its thresholds
+come from the same halving search as in s1_cm, at an input common mode of 0.9 V, and it prints thr1 to
+thr6 in mV. The settling worst case is always the full-scale input. The figures below are from
+`signoff sim signoff/brolift.toml stage1 --corner C` on the present cells (schematic). Each corner took
+192 to 202 CPU-seconds.
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
-| gain (V/V) | 3.726 | 3.757 | 3.608 | 3.2 to 3.9 |
-| settle_ns | 19.6 | 29.4 | 12.3 | at most 42 |
-| cal_step_lsb | 31.99 | 31.93 | 31.93 | 32 nominal |
-| cal_residue_max_v | 0.699 | 0.704 | 0.676 | inside 0.8 |
-| pm_dm_stage1 (deg) | 97.4 | 106.1 | 99.3 | at least 55 |
-| pm_cm_stage1 (deg) | 93.4 | 99.5 | 95.2 | at least 55 |
-| a0_stage1 (dB) | 38.4 | 39.0 | 35.2 | 33 to 40 |
+| gain (V/V) | 3.732 | 3.760 | 3.610 | 3.2 to 3.9 |
+| settle_ns | 18.8 | 26.0 | 13.7 | at most 42 |
+| cal_step_lsb | 31.93 | 31.83 | 31.94 | 31 to 33 |
+| cal_residue_max_v | 0.699 | 0.703 | 0.677 | at most 0.8 |
+| thr1, thr2, thr3 (mV) | -504.6, -305.7, -102.0 | -497.8, -295.6, -88.1 | -499.7, -299.3, -99.5 | -500, -300, -100 nominal |
+| thr4, thr5, thr6 (mV) | 102.0, 305.7, 504.6 | 88.1, 295.6, 497.8 | 99.5, 299.3, 499.7 | 100, 300, 500 nominal |
 
-The stage1 testbench is written by scripts/stage1_deck.py from its conversion schedule. Its thresholds
-come from the same halving search as in s1_cm, at an input common mode of 0.9 V, and it prints thr1 to
-thr6 in mV. The settling worst case is always the full-scale input.
+The thresholds are symmetric about zero, as in s1_cm. At tt they sit 2 to 6 mV outside nominal. The worst
+is the inner pair at ss_cold, 11.9 mV inwards, which leaves 88 mV of room to the edge of its 100 mV
+redundancy. That lies between the inward shifts that s1_cm gives for it at ss_cold, 0.2 mV at an input
+common mode of 0.85 V and 15.2 mV at 0.95 V.
 
 At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gave a gain of 3.53, 14.1 ns of settling and a
 step of 30.2 LSB, and the loops deck gave 103.8 deg, 99.6 deg and 33.3 dB (ngspice on the kit's ff models,
@@ -228,12 +238,16 @@ their levels by charge, are tied to their settled levels by large resistors for 
 | Term (uV rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | noise_sampling_uv | 105.5 | 93.0 | 121.5 |
-| noise_amp1_uv | 95.4 | 81.5 | 121.4 |
+| noise_amp1_uv | 95.7 | 81.9 | 121.7 |
 | noise_stage2_uv | 101.0 | 86.1 | 124.8 |
-| input_uv | 174.4 | 150.7 | 212.3 |
+| input_uv | 174.6 | 150.9 | 212.5 |
 
-The limit is 200 uV at tt, which holds with 26 uV to spare (`signoff sim signoff/brolift.toml noise
---corner C`, schematic). The three terms are nearly equal, so no single one dominates the budget.
+The limit is 200 uV at tt, which holds with 25 uV to spare (`signoff sim signoff/brolift.toml noise
+--corner C` on the present cells, schematic). The three terms are nearly equal, so no single one
+dominates the budget. In the amplify phase the reference loop's amplifier has its input on VCM and its
+output vref is cut off from the load gates, so it adds no noise there. Its output settles near 1.36 V at
+tt, about 10 mV from the control level that the operating-point search finds (operating point of a copy
+of the noise deck at tt, schematic).
 
 ## Operating point
 

@@ -7,6 +7,6 @@ synchronizer clocked by clk, and no edge saw the pulse, so the count never resta
 the summing nodes recovered.
 
 Fix: pd now clears the synchronizer, the count, PRESET and VALID asynchronously, and only its release
-is synchronized to clk. A pulse of any length restarts the eight clocks of PRESET and the seventeen of
+is synchronized to clk. A pulse of any length restarts the eight clocks of PRESET and the eighteen of
 wake-up. The logic testbench applies an 80 ns pulse between two rising edges and checks both counts, and
 a test plants the old synchronous form and expects the testbench to fail.
