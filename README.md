@@ -10,7 +10,7 @@ bits are the 10-bit code.
 
 ```
  VINP/VINN --[bootstrap]--+--[stage 1: 128+32+4 units a side, telescopic OTA]--[2]--[3]--[4]--[5]--[6]--[7]--[2-bit flash]
-                          +--[6 StrongARM + SR]--+           |    1.5-bit flip-around MDACs, Miller OTAs, SC CMFB
+                          +--[6 sampled-tap StrongARM + SR]--+           |    1.5-bit flip-around MDACs, Miller OTAs, SC CMFB
  VREFP/VREFN/VCM --[16-segment ladder, decoupling]|          |                  |
  PHI1/PHI2 --[clock generator: early phases, comparator clocks, PD gating]     |
  PD --[beta-multiplier bias with start-up]   D1[5:0]         |             D2..D7, DF (15 bits)
@@ -100,6 +100,13 @@ make signoff
 
 `make sine` converts the 4.9 MHz sine on transistors at tt and writes its spectrum to
 doc/plots/adc_sine_spectrum.png. `make dc-plot`, after `make signoff`, draws the staircase error of each
-corner. doc/plots/adc_dc_error.png is that curve from run A. The sawtooth at ff_hot is the stage-1 gain
-error left by the typical-corner start coefficients (G1 of 3.61 there against 3.73 at tt), which the
-calibration engine is to remove.
+corner. doc/plots/adc_dc_error.png is that curve from an earlier sign-off run, before the staircase moved
+its levels to the thresholds.
+
+Longer runs outside CI, whose results are recorded in doc/:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make crossings` | the shortest testbench of each block at ss 125 C 1.62 V, ff -40 C 1.62 V, ff 125 C 1.62 V, and tt with high resistors and low capacitors and the reverse | doc/crossings.md |
+| `make mismatch` | the stage-1 matching testbenches with 30 mismatch samples at tt | doc/mismatch.md |
+| `make staircase-cm` | the DC staircase at ss_cold with the input common mode at 0.85 V | doc/stage1.md |

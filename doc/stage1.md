@@ -167,6 +167,14 @@ At ff_hot and 0.95 V it settles near +15 mV rather than zero, because the refere
 about 0.15 V of VDDA, where the loop amplifier's mirror leaves saturation. Each corner takes 5 to 11
 minutes of CPU for the two input common modes.
 
+The whole converter was also run on its DC staircase at ss_cold with the input common mode at 0.85 V
+(`make staircase-cm`, that is `signoff sim signoff/brolift.toml adc_dc_cm --corner ss_cold`, schematic,
+17 CPU-minutes). Its post script failed, because the pairs sit at the thresholds measured at 0.9 V and the
+inner ones move by about 10 mV at 0.85 V (-99.8 and -299.8 mV in s1_cm against -88.7 and -295.2 mV), so
+four pairs did not bracket a change of D1. Read from its code log with the same endpoint fit, every level
+lies within 1.02 LSB of the line, and the words at -1.0 and +1.0 FS are 3 and 4093 without OVR, while
+-1.05 and +1.05 FS clip with OVR. A record with pairs at the 0.85 V thresholds has not been run.
+
 ### Residue, calibration and loops
 
 With the present cells, `signoff sim signoff/brolift.toml loops --corner C` (schematic) gives
