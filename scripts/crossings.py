@@ -15,14 +15,16 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # CROSSINGS
 # name, locked corner, --at settings, passives (res, cap) that replace the corner's own
-# s1_cm takes the low end of the input common mode, which the other benches ignore.
 CROSSINGS = (
-    ("ss_hot_low", "ss_cold", ("temp=125", "vincm=0.85"), None),
-    ("ff_cold_low", "ff_hot", ("vdd=1.62", "temp=-40", "vincm=0.85"), None),
-    ("ff_hot_low", "ff_hot", ("vdd=1.62", "vincm=0.85"), None),
-    ("tt_res_high_cap_low", "tt", ("vincm=0.85",), ("high", "low")),
-    ("tt_res_low_cap_high", "tt", ("vincm=0.85",), ("low", "high")),
+    ("ss_hot_low", "ss_cold", ("temp=125",), None),
+    ("ff_cold_low", "ff_hot", ("vdd=1.62", "temp=-40"), None),
+    ("ff_hot_low", "ff_hot", ("vdd=1.62",), None),
+    ("tt_res_high_cap_low", "tt", (), ("high", "low")),
+    ("tt_res_low_cap_high", "tt", (), ("low", "high")),
 )
+
+# Benches that take more settings: s1_cm runs at the low end of the input common mode.
+BENCH_SETTINGS = {"s1_cm": ("vincm=0.85",)}
 
 # FIGURES OF THE TABLE
 # bench, figure, lower bound, upper bound (None where the figure has no limit of its own)
@@ -73,16 +75,23 @@ def figures_of(log_text):
 
 def run_crossing(name, corner, settings, passives, benches, out, cores):
     folder = out / name
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder), "-j", str(cores)]
-    for setting in settings:
-        command += ["--at", setting]
+    groups = {}
+    for bench in benches:
+        groups.setdefault(BENCH_SETTINGS.get(bench, ()), []).append(bench)
     with open(out / f"{name}.log", "w") as log:
-        subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, check=False)
+        for extra, group in groups.items():
+            group_folder = folder if not extra else out / f"{name}_{group[0]}"
+            command = ["signoff", "sim", CONFIG, *group, "--corner", corner, "--out", str(group_folder),
+                       "-j", str(cores)]
+            for setting in (*settings, *extra):
+                command += ["--at", setting]
+            subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, check=False)
 
     posts = {bench["name"]: bench.get("post") for bench in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
     results = {}
     for bench in benches:
-        runs = sorted((folder / "spec" / bench).glob("*/run.sp"))
+        bench_folder = out / f"{name}_{bench}" if BENCH_SETTINGS.get(bench) else folder
+        runs = sorted((bench_folder / "spec" / bench).glob("*/run.sp"))
         if len(runs) != 1:
             results[bench] = None
             continue
@@ -159,8 +168,9 @@ def main():
     for name, corner, settings, passives in CROSSINGS:
         all_results[name] = run_crossing(name, corner, settings, passives, benches, arguments.out,
                                          arguments.cores)
-        command = f"signoff sim {CONFIG} {' '.join(benches)} --corner {corner}"
+        command = f"signoff sim {CONFIG} BENCH --corner {corner}"
         command += "".join(f" --at {setting}" for setting in settings)
+        command += " (s1_cm also --at vincm=0.85)"
         if passives:
             command += f", then each tt deck again in ngspice with res {passives[0]} and cap {passives[1]}"
         commands.append((name, command))
