@@ -58,7 +58,7 @@ def read_subcircuits(folder):
         raise InputError(f"no cell netlists in {folder}")
     subcircuits = {}
     for path in files:
-        text = path.read_text()
+        text = read_input(path).decode("latin-1")
         current = None
         for number, line in logical_lines(text, path):
             tokens = line.split()
@@ -78,12 +78,18 @@ def read_subcircuits(folder):
     return subcircuits
 
 
-def top_elements(deck_path):
-    path = Path(deck_path)
+def read_input(path):
+    """The bytes of an input file, or an InputError that names it."""
+    path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_bytes()
     except OSError as error:
         raise InputError(f"cannot read {path}: {error.strerror}") from None
+
+
+def top_elements(deck_path):
+    path = Path(deck_path)
+    text = read_input(path).decode("latin-1")
     lines = logical_lines(text, path)[1:]  # the title line
     elements = []
     in_control = False
@@ -145,10 +151,7 @@ def flatten(elements, subcircuits, prefix="", mapping=None, block="", devices=No
 def read_raw(path):
     """Node voltages of an ngspice raw file, binary or ASCII, by lower-case node name."""
     path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    data = read_input(path)
 
     binary = data.find(b"\nBinary:\n")
     ascii_values = data.find(b"\nValues:\n")
