@@ -196,10 +196,15 @@ Xs1bootp s1vinp s1pb1 s1pb2 s1pb3 s1pb4 s1pb5 s1pb6 s1pb7 s1pc8 s1pc4 s1pc2 s1pc
 Xs1bootn s1vinn s1nb1 s1nb2 s1nb3 s1nb4 s1nb5 s1nb6 s1nb7 s1nc8 s1nc4 s1nc2 s1nc1 s1nc0 s1trk s1pd vdda 0 brolift_bootstrap
 Xs1arrp s1sp s1pb1 s1pb2 s1pb3 s1pb4 s1pb5 s1pb6 s1pb7 s1pc8 s1pc4 s1pc2 s1pc1 s1pc0 s1pst s1xp 0 brolift_s1_array
 Xs1arrn s1sn s1nb1 s1nb2 s1nb3 s1nb4 s1nb5 s1nb6 s1nb7 s1nc8 s1nc4 s1nc2 s1nc1 s1nc0 s1nst s1xn 0 brolift_s1_array
-Xs1sw s1sp s1sn s1xp s1xn s1vcm s1vsum s1vrp s1vrn s1pb1 s1pb2 s1pb3 s1pb4 s1pb5 s1pb6 s1pb7 s1pc8 s1pc4 s1pc2 s1pc1 s1pc0 s1pst
-+ s1nb1 s1nb2 s1nb3 s1nb4 s1nb5 s1nb6 s1nb7 s1nc8 s1nc4 s1nc2 s1nc1 s1nc0 s1nst s1p1 s1p1b s1p1e s1p2 s1pre s1pd s1trk
-+ s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo s1lo
-+ s1lo s1lo s1lo s1hi s1hi s1hi vdda 0 brolift_s1_switch
+Xs1dec s1trk s1sumb s1rsta s1en s1enb s1h_b1 s1h_b2 s1h_b3 s1h_b4 s1h_b5 s1h_b6 s1h_b7 s1h_c8 s1h_c4 s1h_c2 s1h_c1 s1h_st
++ s1p1 s1p1b s1p1e s1p2 s1pre s1pd s1lo s1lo s1lo
++ s1lo s1lo s1lo s1lo s1lo s1lo s1lo
++ s1lo s1lo s1lo s1lo s1lo s1lo
++ s1lo s1lo s1lo s1hi s1hi s1hi vdda 0 brolift_s1_decode
+Xs1sw s1sp s1sn s1xp s1xn s1vcm s1vsum s1vrp s1vrn
++ s1pb1 s1pb2 s1pb3 s1pb4 s1pb5 s1pb6 s1pb7 s1pc8 s1pc4 s1pc2 s1pc1 s1pc0 s1pst
++ s1nb1 s1nb2 s1nb3 s1nb4 s1nb5 s1nb6 s1nb7 s1nc8 s1nc4 s1nc2 s1nc1 s1nc0 s1nst s1sumb s1rsta s1en s1enb
++ s1h_b1 s1h_b2 s1h_b3 s1h_b4 s1h_b5 s1h_b6 s1h_b7 s1h_c8 s1h_c4 s1h_c2 s1h_c1 s1h_st vdda 0 brolift_s1_switch
 Xs1ota s1sn s1sp s1yp s1yn s1xp s1xn s1vcm s1vsum s1ctl s1cref s1p1 s1p2 s1pre s1pd s1ib vdda 0 brolift_s1_ota
 Cs1wsp s1sp 0 20f $ wire
 Cs1wsn s1sn 0 20f $ wire

@@ -54,10 +54,15 @@ Xbootp vinp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 trk pd vdda 0 brolif
 Xbootn vinn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 trk pd vdda 0 brolift_bootstrap
 Xarrp sp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 pst resp 0 brolift_s1_array
 Xarrn sn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 nst resn 0 brolift_s1_array
-Xsw sp sn resp resn vcm vsum vrefp vrefn pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 pst
-+ nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 nst p1 p1b p1e p2 preset pd trk
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo hi hi hi vdda 0 brolift_s1_switch
+Xdec trk sumb rsta en enb h_b1 h_b2 h_b3 h_b4 h_b5 h_b6 h_b7 h_c8 h_c4 h_c2 h_c1 h_st
++ p1 p1b p1e p2 preset pd lo lo lo
++ lo lo lo lo lo lo lo
++ lo lo lo lo lo lo
++ lo lo lo hi hi hi vdda 0 brolift_s1_decode
+Xsw sp sn resp resn vcm vsum vrefp vrefn
++ pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 pst
++ nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 nst sumb rsta en enb
++ h_b1 h_b2 h_b3 h_b4 h_b5 h_b6 h_b7 h_c8 h_c4 h_c2 h_c1 h_st vdda 0 brolift_s1_switch
 Xota sn sp resp resn resp resn vcm vsum vctl cref p1 p2 preset pd ib1 vdda 0 brolift_s1_ota
 Cwsp sp 0 20f $ wire
 Cwsn sn 0 20f $ wire

@@ -32,7 +32,7 @@ VCM = 0.9
 # Six comparators: nominal threshold in mV and their taps
 THRESHOLDS = [(-500, "t065", "t115"), (-300, "t075", "t105"), (-100, "t085", "t095"),
               (100, "t095", "t085"), (300, "t105", "t075"), (500, "t115", "t065")]
-SURROUNDING_CELLS = ("brolift_bootstrap", "brolift_s1_comparator", "brolift_comparator", "brolift_clkgen",
+SURROUNDING_CELLS = ("brolift_bootstrap", "brolift_s1_decode", "brolift_s1_comparator", "brolift_comparator", "brolift_clkgen",
                      "brolift_bias", "brolift_ladder", "brolift_ota_miller", "brolift_mdac15_array")
 SEARCH_STEP0 = 24.0
 SEARCH_WINDOW = 10.0
