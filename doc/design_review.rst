@@ -200,11 +200,11 @@ ff_hot with short single-block runs and hand calculation, and reported the fault
        the top-plate reset 320 ps after it, so the tap level's channel charge is stored, up to about
        10 mV at the 1.15 V tap
      - Low
-     - The top-plate reset now opens on p2 and on the comparator's first local inverter of p2, and
-       the taps on the third and fourth. At ss_cold the reset's PMOS opens 331 ps after p2 falls
-       and the first tap 526 ps after it (one comparator, ideal p2 through 50 ohm). The thresholds
-       of the stage1 testbench moved by at most 0.38 mV at the three corners
-     - stage1 at ss_cold and ff_hot (thresholds), s1_cm and s1_comparators
+     - None yet. Driving the reset from the comparator's first local inverter of p2 and the taps from
+       the third and fourth released the top plates 195 ps ahead of the taps at ss_cold and moved the
+       thresholds of the stage1 testbench by at most 0.38 mV, but it made the s1_cm testbench several
+       times slower (more than 18 CPU-minutes at ss_cold against 2.5), so it was not kept
+     - the measured thresholds include it (s1_cm, s1_comparators); on the pending list
    * - The plates do not float while the latch decides: p1 falls 0.48 ns (ff_hot) to 0.97 ns (ss_cold)
        after p1e, and below 10 mV of overdrive the input switches open during regeneration. Decisions
        at 0.5 mV were right at ff_hot. The cell comment and notes said otherwise
