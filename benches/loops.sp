@@ -1,4 +1,7 @@
 Brolift amplifier loop gains, stages 1 to 7
+.include cells/brolift_s1_array.spice
+.include cells/brolift_s1_switch.spice
+.include cells/brolift_s1_ota.spice
 
 * SUPPLY, REFERENCES AND BIAS
 * Each amplifier has its own supply source, so its current can be read.

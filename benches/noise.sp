@@ -8,6 +8,9 @@ Brolift input-referred noise estimate
 
 .include cells/brolift_mdac15_array.spice
 .include cells/brolift_ota_miller.spice
+.include cells/brolift_s1_array.spice
+.include cells/brolift_s1_switch.spice
+.include cells/brolift_s1_ota.spice
 
 * SUPPLY, REFERENCES AND BIAS
 Vdd vdda 0 {vdd}

@@ -8,6 +8,8 @@ Brolift stage 1 sampling network testbench
 * references in every hold.
 
 .include cells/brolift_s1_ota.spice
+.include cells/brolift_s1_array.spice
+.include cells/brolift_s1_switch.spice
 
 * RECORD
 * 15 cycles in 32 samples, 4.69 MHz, -1 dBFS, which keeps the run under ten minutes. The

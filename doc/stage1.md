@@ -10,7 +10,7 @@ array is the calibration DAC, and a group of four further units supplies the cal
 | Cell | Contents |
 |---|---|
 | brolift_bootstrap | one pump a side (CB = 0.5 pF, five MIM pieces) and twelve switch legs, one a bottom plate, sized with its capacitance |
-| brolift_s1_array | one side: 7 blocks of 16 Cu, the split block 8-4-2-1-1, step group of 4 Cu, CF of 32 Cu, 12 dummies |
+| brolift_s1_array | one side: 7 blocks of 16 Cu, the split block 8-4-2-1-1, step group of 4 Cu, CF of 32 Cu, 12 dummies (the layout draws a ring of 60) |
 | brolift_s1_switch | summing-node switches, CF reset and the DAC drivers of both sides, each with its NAND and NOR |
 | brolift_s1_decode | tracking, reset and drive enables, decision select, level decode and the plate levels, a schematic cell that is not drawn |
 | brolift_mdac1 | the drawn block: both arrays, the switches and drivers and the amplifier |
