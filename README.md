@@ -77,8 +77,27 @@ ff_hot, and all of them stand in signoff/pending. Run C ended SIGNOFF OPEN for b
 
 Run C took 282 CPU-minutes in all (user plus system time of GNU time around `.ci/run`) and 67 minutes of
 wall time on 8 cores. That is over the 170 CPU-minutes that CI needs to land on a 2-core machine within
-its 120 minutes. The whole-converter decks dominate: adc_sine about 50 CPU-minutes, wakeup about 20 and
-adc_dc about 15 at each corner. The budget stays on the pending list.
+its 120 minutes. The table splits run C by bench, from the file times of its run folders. Each ngspice run
+is one thread, so its wall time stands for its CPU time, a little high because the cores were shared.
+
+| Bench | Runs in CI | CPU-minutes in run C |
+|---|---|---|
+| wakeup | tt, ss_cold, ff_hot | 66 |
+| adc_dc | tt, ss_cold, ff_hot | 55 |
+| adc_sine | tt | 53 |
+| sampler | tt, ss_cold, ff_hot | 31 |
+| stage1 | three corners, again for the planted fault and again in the mdac1 configuration | 11, with about 10 and 10 more |
+| s1_cm | three corners at two input common modes | 19 |
+| s1_match | 8 samples at tt | 13 |
+| loops | three corners | 9 |
+| powerdown | three corners at 125 C | 8 |
+| s1_comparators | 8 samples at tt | 6.5 |
+| stress, bias and noise | seven runs | 4 |
+| `make test` | | about 3 |
+
+Device bypass, a looser reltol and a converter deck without the logic's XSPICE devices each saved a
+quarter to a half of a deck's time, but each moved a figure by more than its numerical scatter, as the
+failure note on CI CPU time and the solver options records. The budget stays on the pending list.
 
 ## Pins
 
