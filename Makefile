@@ -1,6 +1,6 @@
 .PHONY: all rtl netlists test
 
-all: rtl netlists
+all: rtl netlists layout
 
 rtl: build/brolift_cosim.vvp
 
@@ -37,7 +37,7 @@ test:
 SINE_RUN = build/signoff/brolift.sim.adc_sine/spec/adc_sine/tt
 
 .PHONY: sine signoff
-sine: rtl
+sine: rtl netlists layout
 	signoff sim signoff/brolift.toml adc_sine --corner tt
 	python3 scripts/plot_spectrum.py $(SINE_RUN)/codes.txt doc/plots/adc_sine_spectrum.png
 
@@ -56,7 +56,7 @@ MATCH_RUN = build/mismatch
 MATCH_COMMAND = signoff sim signoff/brolift.toml BENCH --corner tt --samples 30
 
 .PHONY: mismatch
-mismatch:
+mismatch: netlists layout
 	rm -rf $(MATCH_RUN)
 	-signoff sim signoff/brolift.toml s1_match --corner tt --samples 30 --out $(MATCH_RUN)/s1_match
 	-signoff sim signoff/brolift.toml s1_comparators --corner tt --samples 30 --out $(MATCH_RUN)/s1_comparators
@@ -64,10 +64,10 @@ mismatch:
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
 .PHONY: crossings
-crossings: rtl
+crossings: rtl netlists layout
 	python3 scripts/crossings.py --commit "$$(git rev-parse --short HEAD)"
 
 # STAIRCASE AT THE LOW END OF THE INPUT COMMON MODE
 .PHONY: staircase-cm
-staircase-cm: rtl
+staircase-cm: rtl netlists layout
 	signoff sim signoff/brolift.toml adc_dc_cm --corner ss_cold --out build/staircase_cm

@@ -117,6 +117,7 @@ failure note on CI CPU time and the solver options records. The budget stays on 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, on the kit's devices |
+| layout/ | the klayout.db script that draws the stage-1 MDAC (doc/layout.md) |
 | benches/ | ngspice testbenches and their post scripts |
 | rtl/ | the SystemVerilog logic |
 | scripts/ | generators and plotting |
@@ -127,7 +128,8 @@ failure note on CI CPU time and the solver options records. The budget stays on 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45, Icarus Verilog and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line reads
+ngspice 45, Icarus Verilog, KLayout with its Python module, Magic, netgen and the SKY130 PDK under
+`PDK_ROOT`. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
 Run the tests, then the whole sign-off (both commands work on a fresh clone):
@@ -137,7 +139,8 @@ make test
 make signoff
 ```
 
-`make sine` converts the 4.9 MHz sine on transistors at tt and writes its spectrum to
+`make layout` draws the stage-1 MDAC into build/layout/brolift_mdac1.gds, which both configurations
+check and extract; `make signoff` draws it first. `make sine` converts the 4.9 MHz sine on transistors at tt and writes its spectrum to
 doc/plots/adc_sine_spectrum.png. `make dc-plot`, after `make signoff`, draws the staircase error of each
 corner. doc/plots/adc_dc_error.png is that curve from an earlier sign-off run, before the staircase moved
 its levels to the thresholds.
