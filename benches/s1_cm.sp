@@ -15,10 +15,14 @@ Rcm vcm_s vcm 25
 * INPUT
 * One differential level a conversion about the common mode vincm, from mid-scale to near full
 * scale and back, so the output common mode is seen with every size of residue.
-Vdif dif 0 PWL(0 0 160n 0 160.5n 0.3 260n 0.3 260.5n -0.3 360n -0.3 360.5n 0.6 460n 0.6 460.5n -0.6
-+ 560n -0.6 560.5n 0.75 660n 0.75 660.5n -0.75 760n -0.75 760.5n 0.15 860n 0.15 860.5n -0.45)
-Binp inp_s 0 V={vincm} + v(dif) / 2
-Binn inn_s 0 V={vincm} - v(dif) / 2
+Vinp inp_s 0 PWL(0 {vincm} 160n {vincm} 160.5n {vincm+0.15} 260n {vincm+0.15} 260.5n {vincm-0.15}
++ 360n {vincm-0.15} 360.5n {vincm+0.3} 460n {vincm+0.3} 460.5n {vincm-0.3} 560n {vincm-0.3}
++ 560.5n {vincm+0.375} 660n {vincm+0.375} 660.5n {vincm-0.375} 760n {vincm-0.375}
++ 760.5n {vincm+0.075} 860n {vincm+0.075} 860.5n {vincm-0.225})
+Vinn inn_s 0 PWL(0 {vincm} 160n {vincm} 160.5n {vincm-0.15} 260n {vincm-0.15} 260.5n {vincm+0.15}
++ 360n {vincm+0.15} 360.5n {vincm-0.3} 460n {vincm-0.3} 460.5n {vincm+0.3} 560n {vincm+0.3}
++ 560.5n {vincm-0.375} 660n {vincm-0.375} 660.5n {vincm+0.375} 760n {vincm+0.375}
++ 760.5n {vincm-0.075} 860n {vincm-0.075} 860.5n {vincm+0.225})
 Rinp inp_s vinp 25
 Rinn inn_s vinn 25
 

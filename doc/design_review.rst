@@ -185,8 +185,15 @@ ff_hot with short single-block runs and hand calculation, and reported the fault
        20 mV of its row, and the offset of the loop amplifier's pair (about 6 to 8 mV at 3 sigma, from
        an assumed Avt of 5 mV um) is not in any mismatch run
      - Medium
-     - None yet. The loop amplifier needs room to keep its mirror saturated with the reference 0.15 V
-       under VDDA, and the figure needs a mismatch row
+     - None yet. The error is the loop amplifier's own offset, multiplied by about 2.9 by the loop.
+       At ff_hot and 0.95 V the loop puts vref 0.14 V under VDDA, where XMep2 leaves saturation and the
+       amplifier's offset is +7.4 mV (DC sweep of the amplifier alone; -3.5 mV at 0.30 V under VDDA).
+       The amplifier sees VCM in the sharing phase, so it integrates that offset unopposed there, and
+       its input gets 0.74 of the held sample through the charge shared with its gate. The pair's
+       3-sigma offset, multiplied alike, would take the whole 20 mV, so no sizing of this loop leaves
+       room for it. Feeding the held sample in both phases brought the gain down but made the loop a
+       period late at ss_cold (21.3 mV at 0.85 V). The loop needs its integration stopped in the
+       sharing phase or an autozeroed amplifier
      - s1_cm at every corner (nominal only); on the pending list
    * - The first word flagged valid after wake-up is conversion 4 of the reference loop, whose output
        common-mode error is 22 to 25 mV at ss_cold 0.85 V and ff_hot 0.95 V, while the row counts from
