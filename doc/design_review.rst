@@ -207,10 +207,13 @@ ff_hot with short single-block runs and hand calculation, and reported the fault
        the top-plate reset 320 ps after it, so the tap level's channel charge is stored, up to about
        10 mV at the 1.15 V tap
      - Low
-     - None yet. Driving the reset from the comparator's first local inverter of p2 and the taps from
-       the third and fourth released the top plates 195 ps ahead of the taps at ss_cold and moved the
-       thresholds of the stage1 testbench by at most 0.38 mV, but it made the s1_cm testbench several
-       times slower (more than 18 CPU-minutes at ss_cold against 2.5), so it was not kept
+     - None in the cells yet. Driving the reset from the comparator's first local inverter of p2 and
+       the taps from the third and fourth released the top plates 195 ps ahead of the taps at ss_cold
+       and moved the thresholds of the stage1 testbench by at most 0.38 mV. It was taken back when the
+       s1_cm testbench then took more than 18 CPU-minutes at ss_cold, but that slowdown came from the
+       testbench's behavioural input sources, which were replaced afterwards: with the new testbench
+       the change ran in 192 CPU-seconds there (extracted MDAC, 23.1 mV of output common-mode error at
+       0.85 V). It waits to be applied again with a whole CI run
      - the measured thresholds include it (s1_cm, s1_comparators); on the pending list
    * - The plates do not float while the latch decides: p1 falls 0.48 ns (ff_hot) to 0.97 ns (ss_cold)
        after p1e, and below 10 mV of overdrive the input switches open during regeneration. Decisions
