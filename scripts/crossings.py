@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,42 +74,56 @@ def figures_of(log_text):
     return values
 
 
-def run_crossing(name, corner, settings, passives, benches, out, cores):
+def run_crossing(name, corner, settings, passives, benches, out, cores, reuse=False):
     folder = out / name
     groups = {}
     for bench in benches:
         groups.setdefault(BENCH_SETTINGS.get(bench, ()), []).append(bench)
-    with open(out / f"{name}.log", "w") as log:
+    with open(out / f"{name}.log", "a" if reuse else "w") as log:
         for extra, group in groups.items():
             group_folder = folder if not extra else out / f"{name}_{group[0]}"
             command = ["signoff", "sim", CONFIG, *group, "--corner", corner, "--out", str(group_folder),
                        "-j", str(cores)]
             for setting in (*settings, *extra):
                 command += ["--at", setting]
-            subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, check=False)
+            if not reuse:
+                subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, check=False)
 
     posts = {bench["name"]: bench.get("post") for bench in tomllib.loads((ROOT / CONFIG).read_text())["bench"]}
-    results = {}
+    run_folders = {}
     for bench in benches:
         bench_folder = out / f"{name}_{bench}" if BENCH_SETTINGS.get(bench) else folder
         runs = sorted((bench_folder / "spec" / bench).glob("*/run.sp"))
-        if len(runs) != 1:
+        run_folders[bench] = runs[0].parent if len(runs) == 1 else None
+
+    def passive_rerun(bench):
+        run_folder = run_folders[bench]
+        deck = run_folder / "passives.sp"
+        deck.write_text(passive_deck((run_folder / "run.sp").read_text(), *passives))
+        log_path = run_folder / "passives.log"
+        with open(log_path, "w") as log:
+            subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, stdout=log,
+                           stderr=subprocess.STDOUT, check=False)
+        if posts.get(bench):
+            environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
+            with open(log_path, "a") as log:
+                subprocess.run(posts[bench], shell=True, cwd=ROOT, env=environment, stdout=log,
+                               stderr=subprocess.STDOUT, check=False)
+        return log_path.read_text()
+
+    texts = {}
+    if passives:
+        present = [bench for bench in benches if run_folders[bench]]
+        with ThreadPoolExecutor(max_workers=cores) as pool:
+            texts = dict(zip(present, pool.map(passive_rerun, present)))
+    results = {}
+    for bench in benches:
+        run_folder = run_folders[bench]
+        if run_folder is None:
             results[bench] = None
             continue
-        run_folder = runs[0].parent
         if passives:
-            deck = run_folder / "passives.sp"
-            deck.write_text(passive_deck(runs[0].read_text(), *passives))
-            log_path = run_folder / "passives.log"
-            with open(log_path, "w") as log:
-                subprocess.run(["ngspice", "-b", str(deck)], cwd=run_folder, stdout=log,
-                               stderr=subprocess.STDOUT, check=False)
-            if posts.get(bench):
-                environment = dict(os.environ, SIGNOFF_DIR=str(run_folder))
-                with open(log_path, "a") as log:
-                    subprocess.run(posts[bench], shell=True, cwd=ROOT, env=environment, stdout=log,
-                                   stderr=subprocess.STDOUT, check=False)
-            text = log_path.read_text()
+            text = texts[bench]
         else:
             text = (run_folder / "run.log").read_text()
             post_log = run_folder / "post.log"
@@ -159,7 +174,10 @@ def main():
     parser.add_argument("--cores", type=int, default=4)
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "crossings.md")
     parser.add_argument("--commit", default="")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the runs already in --out instead of running signoff again")
     arguments = parser.parse_args()
+    arguments.out = arguments.out.resolve()
     arguments.out.mkdir(parents=True, exist_ok=True)
 
     benches = sorted({bench for bench, *_ in FIGURES})
@@ -167,7 +185,7 @@ def main():
     commands = []
     for name, corner, settings, passives in CROSSINGS:
         all_results[name] = run_crossing(name, corner, settings, passives, benches, arguments.out,
-                                         arguments.cores)
+                                         arguments.cores, arguments.reuse)
         command = f"signoff sim {CONFIG} BENCH --corner {corner}"
         command += "".join(f" --at {setting}" for setting in settings)
         command += " (s1_cm also --at vincm=0.85)"
@@ -176,8 +194,9 @@ def main():
         commands.append((name, command))
 
     header = ("# Crossings\n\nGenerated by scripts/crossings.py (`make crossings`), which runs each block's "
-              "shortest testbench on the schematic at the crossings of the specification's ranges that "
-              "the three sign-off corners do not reach. These runs are outside CI. MISSED marks a figure "
+              "shortest testbench, with the stage-1 MDAC as its extraction and every other block as its "
+              "schematic, at the crossings of the specification's ranges that the three sign-off corners do "
+              "not reach. These runs are outside CI. MISSED marks a figure "
               "outside its limit, 'no run' a bench whose run is missing and 'not printed' a figure that "
               "its bench did not print; each is a failure of the crossing, not a pass.\n\n")
     if arguments.commit:
