@@ -20,17 +20,26 @@ bits are the 10-bit code.
 
 ## Results
 
-Every figure below comes from simulation of the schematic netlists in ngspice (no layout is drawn yet).
-Run C is `.ci/run` on a clean clone of commit ba314e5 with an empty HOME, which ran
-`signoff run signoff/brolift.toml` at tt, ss_cold and ff_hot and then `signoff run signoff/mdac1.toml`;
-the table is its spec/table.md. The 12-bit word gave SFDR 69.4 dB in the same sine run. The rows of the
-pipeline model, the logic bench and the flow are not built yet, the device-voltage row is missed at
-ff_hot, and all of them stand in signoff/pending. Run C ended SIGNOFF OPEN for both configurations.
+Every figure below comes from ngspice. Run D is `.ci/run` on a clean clone of commit 566b46f with an
+empty HOME, which ran `signoff run signoff/brolift.toml` at tt, ss_cold and ff_hot and then
+`signoff run signoff/mdac1.toml`; the table is brolift's spec/table.md. Signoff labels every row of
+brolift "on the schematic", because most blocks are schematic netlists; the Status column below says
+"with stage 1 extracted" for the rows whose testbenches hold brolift_mdac1, which both configurations
+simulate as its capacitance extraction (stage1, adc_dc, adc_sine, wakeup, powerdown, s1_cm and s1_match).
+The loop, noise, sampler, stress and comparator testbenches build their parts from schematic cells.
+
+Run D ended SIGNOFF FAIL for brolift. The wake-up testbench at ss_cold ran into signoff's 30-minute
+time-out on a machine loaded with other runs, so the wake-up row has no value there. Every other row
+that failed stands on signoff/pending. The wake-up testbench now has 60 minutes (commit 4a5f09a), and a
+separate `signoff sim signoff/brolift.toml wakeup --corner ss_cold` on that commit took 21 CPU-minutes
+and gave 1.848 us. The 12-bit word gave SFDR 69.8 dB in the sine run. mdac1 judged residue settling on
+the extracted block alone (24.8, 29.7 and 26.1 ns at tt, ss_cold and ff_hot), its DRC, LVS and
+extraction passed, and the planted layout fault was caught: mdac1 ended SIGNOFF PASS.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
-| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 26.035 ns (ss_cold) | 13.66 to 26.035 | met on the schematic |
-| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7597 V/V (ss_cold) | 3.6097 to 3.7597 | met on the schematic |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 29.69 ns (ss_cold) | 24.842 to 29.69 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7557 V/V (tt) | 3.7094 to 3.7557 | met with stage 1 extracted |
 | Stage 1 amplifier, differential loop phase margin | at least 55 deg | 98.005 deg (tt) | 98.005 to 108.3 | met on the schematic |
 | Stage 1 amplifier, common-mode loop phase margin | at least 55 deg | 94.701 deg (tt) | 94.701 to 101.13 | met on the schematic |
 | Stage 2 amplifier, differential loop phase margin | at least 55 deg | 66.429 deg (ff_hot) | 66.429 to 76.749 | met on the schematic |
@@ -46,39 +55,40 @@ ff_hot, and all of them stand in signoff/pending. Run C ended SIGNOFF OPEN for b
 | Stage 7 amplifier, differential loop phase margin | at least 55 deg | 70.105 deg (ff_hot) | 70.105 to 76.549 | met on the schematic |
 | Stage 7 amplifier, common-mode loop phase margin | at least 55 deg | 106.2 deg (ss_cold) | 106.2 to 113.72 | met on the schematic |
 | Beta-multiplier reference within 5% of its final current, worst of supply ramps and power-down release | at most 2 us | 0.17231 us (ff_hot) | 0.058199 to 0.17231 | met on the schematic |
-| Power-down release to the first valid code | at most 2 us | 1.8483 us (tt) | 1.8483 to 1.8483 | met on the schematic |
-| Analog supply current in power-down at 125 C | at most 10 uA | 2.2863 uA (ff_hot temp=125) | 0.083219 to 2.2863 | met on the schematic |
-| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 3.9723 LSB (ff_hot) | 0.62609 to 3.9723 | met on the schematic |
-| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 60.004 dB (tt) | 60.004 to 60.004 | met on the schematic |
-| Active analog power at 10 MS/s | at most 11 mW | 2.0534 mW (tt) | 2.0534 to 2.0534 | met on the schematic |
-| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | no value | | not measured |
-| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | no value | | not measured |
-| Failures of the self-checking calibration-engine bench | at most 0 count | no value | | not measured |
+| Power-down release to the first valid code | at most 2 us | 1.848 us (tt, ff_hot; ss_cold from a separate run) | 1.848 to 1.848 | no value at ss_cold in run D (time-out), met with stage 1 extracted at tt and ff_hot and in the separate ss_cold run |
+| Analog supply current in power-down at 125 C | at most 10 uA | 2.2869 uA (ff_hot temp=125) | 0.084705 to 2.2869 | met with stage 1 extracted |
+| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 2.1751 LSB (ff_hot) | 1.0026 to 2.1751 | met with stage 1 extracted |
+| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.843 dB (tt) | 58.843 to 58.843 | met with stage 1 extracted |
+| Active analog power at 10 MS/s | at most 11 mW | 2.1527 mW (tt) | 2.1527 to 2.1527 | met with stage 1 extracted |
+| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB |  |  | not measured |
+| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % |  |  | not measured |
+| Failures of the self-checking calibration-engine bench | at most 0 count |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 count | 0 count (tt) | 0 to 0 | met |
-| Setup slack, slow corner, 5% derate | at least 0 ns | no value | | not measured |
-| Hold slack, slow corner, 5% derate | at least 0 ns | no value | | not measured |
-| Setup slack, fast corner, 5% derate | at least 0 ns | no value | | not measured |
-| Hold slack, fast corner, 5% derate | at least 0 ns | no value | | not measured |
-| Routing and antenna violations after detailed routing | at most 0 count | no value | | not measured |
+| Setup slack, slow corner, 5% derate | at least 0 ns |  |  | not measured |
+| Hold slack, slow corner, 5% derate | at least 0 ns |  |  | not measured |
+| Setup slack, fast corner, 5% derate | at least 0 ns |  |  | not measured |
+| Hold slack, fast corner, 5% derate | at least 0 ns |  |  | not measured |
+| Routing and antenna violations after detailed routing | at most 0 count |  |  | not measured |
 | Input-referred noise, rms (.noise estimate) | at most 200 uV | 174.6 uV (tt) | 174.6 to 174.6 | met on the schematic (stretch) |
 | Sampling-network SFDR at 4.9 MHz | at least 66 dB | 80.914 dB (tt) | 80.914 to 88.532 | met on the schematic (stretch) |
-| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.829 LSB (ss_cold) | 31.829 to 31.945 | met on the schematic |
-| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.70254 V (ss_cold) | 0.6765 to 0.70254 | met on the schematic |
-| Over-range points at +-1.0 and +-1.05 FS whose word is not clipped with OVR set | at most 0 count | 0 count (tt) | 0 to 0 | met on the schematic |
-| Largest voltage between two terminals of a stage-1 bootstrap device on a pumped node, input at +1.05 FS | at most 1.98 V | 2.027 V (ff_hot) | 1.8707 to 2.027 | missed at ff_hot, on the pending list |
+| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.744 LSB (ss_cold) | 31.744 to 31.994 | met with stage 1 extracted |
+| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.70503 V (tt) | 0.69601 to 0.70503 | met with stage 1 extracted |
+| Over-range points at +-1.0 and +-1.05 FS whose word is not clipped with OVR set | at most 0 count | 0 count (tt) | 0 to 0 | met with stage 1 extracted |
+| Largest voltage between two terminals of a stage-1 bootstrap device with a terminal on the boosted gate, the top or bottom plate of CB, the control node of XMtop or gate_x, which covers every switch leg, input at +1.05 FS | at most 1.98 V | 2.027 V (ff_hot) | 1.8707 to 2.027 | missed on the schematic |
 | Smallest margin of a stage-1 threshold inside its 100 mV of redundancy about the nominal, with mismatch | at least 0 mV | 81 mV (tt sample 1) | 81 to 93 | met on the schematic |
-| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.92 LSB (tt sample 2) | 31.92 to 31.989 | met on the schematic |
-| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7493 V/V (tt sample 6) | 3.6977 to 3.7493 | met on the schematic |
+| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.929 LSB (tt sample 4) | 31.929 to 32.04 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7736 V/V (tt sample 1) | 3.7336 to 3.7736 | met with stage 1 extracted |
 | Stage-1 comparator offset with its ladder tap, one sigma (30 mV at 3 sigma in the model) | at most 10 mV | 4.6599 mV (tt, sigma of 8 samples) | 4.6599 to 4.6599 | met on the schematic |
-| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 57.193 dB (tt) | 57.193 to 57.193 | met on the schematic |
-| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 18.65 mV (ff_hot vincm=0.95) | 2.914 to 18.65 | met on the schematic |
-| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.242 mV (ss_cold vincm=0.95) | 77.242 to 99.591 | met on the schematic |
-| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 163.9 mV (ss_cold vincm=0.85) | 163.9 to 199.9 | met on the schematic |
+| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 56.962 dB (tt) | 56.962 to 56.962 | met with stage 1 extracted |
+| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 40.361 mV (ff_hot vincm=0.95) | 5.1181 to 40.361 | missed with stage 1 extracted |
+| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.293 mV (ss_cold vincm=0.95) | 77.293 to 99.568 | met with stage 1 extracted |
+| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 164 mV (ss_cold vincm=0.85) | 164 to 199.9 | met with stage 1 extracted |
 
-Run C took 282 CPU-minutes in all (user plus system time of GNU time around `.ci/run`) and 67 minutes of
-wall time on 8 cores. That is over the 170 CPU-minutes that CI needs to land on a 2-core machine within
-its 120 minutes. The table splits run C by bench, from the file times of its run folders. Each ngspice run
-is one thread, so its wall time stands for its CPU time, a little high because the cores were shared.
+Run D took 314 CPU-minutes in all (user plus system time of GNU time around `.ci/run`) and 80 minutes of
+wall time on 8 cores, against 282 and 67 for run C on the schematic MDAC (commit ba314e5). Both are over
+the 170 CPU-minutes that CI needs to land on a 2-core machine within its 120 minutes. The table splits
+run C by bench, from the file times of its run folders. Each ngspice run is one thread, so its wall time
+stands for its CPU time, a little high because the cores were shared.
 
 | Bench | Runs in CI | CPU-minutes in run C |
 |---|---|---|
