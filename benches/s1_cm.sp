@@ -45,7 +45,7 @@ Xlad vrefp vrefn pd t065 t070 t075 t080 t085 t090 t095 t100 t105 t110 t115 vdda 
 
 * STAGE 1 AND ITS LOAD
 Xs1 vinp vinn resp resn vrefp vrefn vcm t065 t075 t085 t095 t105 t115
-+ p1 p1b p1e p1eb p2 p2b cka pd preset ib1 cal cal cal
++ p1 p1b p1e p1eb p2 cka pd preset ib1 cal cal cal
 + cal cal cal cal cal cal cal
 + cal cal cal cal cal cal
 + d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 vdda 0 brolift_stage1
@@ -73,7 +73,7 @@ Bp1 thp1_s 0 V={vincm} + (-500m + v(x1)) / 2
 Bn1 thn1_s 0 V={vincm} - (-500m + v(x1)) / 2
 Rp1 thp1_s thp1 25
 Rn1 thn1_s thn1 25
-Xthr1 thp1 thn1 t065 t115 vcm p1 p1b p2 p2b cka q1 qb1 vdda 0 brolift_s1_comparator
+Xthr1 thp1 thn1 t065 t115 vcm p1 p1b p2 cka q1 qb1 vdda 0 brolift_s1_comparator
 Cq1 q1 0 10f
 Cqb1 qb1 0 10f
 
@@ -84,7 +84,7 @@ Bp2 thp2_s 0 V={vincm} + (-300m + v(x2)) / 2
 Bn2 thn2_s 0 V={vincm} - (-300m + v(x2)) / 2
 Rp2 thp2_s thp2 25
 Rn2 thn2_s thn2 25
-Xthr2 thp2 thn2 t075 t105 vcm p1 p1b p2 p2b cka q2 qb2 vdda 0 brolift_s1_comparator
+Xthr2 thp2 thn2 t075 t105 vcm p1 p1b p2 cka q2 qb2 vdda 0 brolift_s1_comparator
 Cq2 q2 0 10f
 Cqb2 qb2 0 10f
 
@@ -95,7 +95,7 @@ Bp3 thp3_s 0 V={vincm} + (-100m + v(x3)) / 2
 Bn3 thn3_s 0 V={vincm} - (-100m + v(x3)) / 2
 Rp3 thp3_s thp3 25
 Rn3 thn3_s thn3 25
-Xthr3 thp3 thn3 t085 t095 vcm p1 p1b p2 p2b cka q3 qb3 vdda 0 brolift_s1_comparator
+Xthr3 thp3 thn3 t085 t095 vcm p1 p1b p2 cka q3 qb3 vdda 0 brolift_s1_comparator
 Cq3 q3 0 10f
 Cqb3 qb3 0 10f
 
@@ -106,7 +106,7 @@ Bp4 thp4_s 0 V={vincm} + (100m + v(x4)) / 2
 Bn4 thn4_s 0 V={vincm} - (100m + v(x4)) / 2
 Rp4 thp4_s thp4 25
 Rn4 thn4_s thn4 25
-Xthr4 thp4 thn4 t095 t085 vcm p1 p1b p2 p2b cka q4 qb4 vdda 0 brolift_s1_comparator
+Xthr4 thp4 thn4 t095 t085 vcm p1 p1b p2 cka q4 qb4 vdda 0 brolift_s1_comparator
 Cq4 q4 0 10f
 Cqb4 qb4 0 10f
 
@@ -117,7 +117,7 @@ Bp5 thp5_s 0 V={vincm} + (300m + v(x5)) / 2
 Bn5 thn5_s 0 V={vincm} - (300m + v(x5)) / 2
 Rp5 thp5_s thp5 25
 Rn5 thn5_s thn5 25
-Xthr5 thp5 thn5 t105 t075 vcm p1 p1b p2 p2b cka q5 qb5 vdda 0 brolift_s1_comparator
+Xthr5 thp5 thn5 t105 t075 vcm p1 p1b p2 cka q5 qb5 vdda 0 brolift_s1_comparator
 Cq5 q5 0 10f
 Cqb5 qb5 0 10f
 
@@ -128,7 +128,7 @@ Bp6 thp6_s 0 V={vincm} + (500m + v(x6)) / 2
 Bn6 thn6_s 0 V={vincm} - (500m + v(x6)) / 2
 Rp6 thp6_s thp6 25
 Rn6 thn6_s thn6 25
-Xthr6 thp6 thn6 t115 t065 vcm p1 p1b p2 p2b cka q6 qb6 vdda 0 brolift_s1_comparator
+Xthr6 thp6 thn6 t115 t065 vcm p1 p1b p2 cka q6 qb6 vdda 0 brolift_s1_comparator
 Cq6 q6 0 10f
 Cqb6 qb6 0 10f
 

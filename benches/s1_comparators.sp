@@ -74,12 +74,12 @@ Rrn5 rn5_s inn5 25
 
 * SUB-ADC
 * Tap pairs as in stage 1. Each output drives a copy of the stage-1 decision load.
-Xcmp0 inp0 inn0 t065 t115 vcm p1 p1b p2 p2b cka q0 qb0 vdda 0 brolift_s1_comparator
-Xcmp1 inp1 inn1 t075 t105 vcm p1 p1b p2 p2b cka q1 qb1 vdda 0 brolift_s1_comparator
-Xcmp2 inp2 inn2 t085 t095 vcm p1 p1b p2 p2b cka q2 qb2 vdda 0 brolift_s1_comparator
-Xcmp3 inp3 inn3 t095 t085 vcm p1 p1b p2 p2b cka q3 qb3 vdda 0 brolift_s1_comparator
-Xcmp4 inp4 inn4 t105 t075 vcm p1 p1b p2 p2b cka q4 qb4 vdda 0 brolift_s1_comparator
-Xcmp5 inp5 inn5 t115 t065 vcm p1 p1b p2 p2b cka q5 qb5 vdda 0 brolift_s1_comparator
+Xcmp0 inp0 inn0 t065 t115 vcm p1 p1b p2 cka q0 qb0 vdda 0 brolift_s1_comparator
+Xcmp1 inp1 inn1 t075 t105 vcm p1 p1b p2 cka q1 qb1 vdda 0 brolift_s1_comparator
+Xcmp2 inp2 inn2 t085 t095 vcm p1 p1b p2 cka q2 qb2 vdda 0 brolift_s1_comparator
+Xcmp3 inp3 inn3 t095 t085 vcm p1 p1b p2 cka q3 qb3 vdda 0 brolift_s1_comparator
+Xcmp4 inp4 inn4 t105 t075 vcm p1 p1b p2 cka q4 qb4 vdda 0 brolift_s1_comparator
+Xcmp5 inp5 inn5 t115 t065 vcm p1 p1b p2 cka q5 qb5 vdda 0 brolift_s1_comparator
 Cq0 q0 0 10f $ wire and select logic
 Cq1 q1 0 10f $ wire and select logic
 Cq2 q2 0 10f $ wire and select logic

@@ -41,7 +41,7 @@ Xlad vrefp vrefn pd t065 t070 t075 t080 t085 t090 t095 t100 t105 t110 t115 vdda 
 
 * STAGE 1, CALIBRATION INPUTS LOW
 Xs1 vinp vinn resp resn vrefp vrefn vcm t065 t075 t085 t095 t105 t115
-+ p1 p1b p1e p1eb p2 p2b cka pd preset ib1 low low low
++ p1 p1b p1e p1eb p2 cka pd preset ib1 low low low
 + low low low low low low low
 + low low low low low low
 + d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 vdda 0 brolift_stage1

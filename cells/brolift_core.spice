@@ -12,7 +12,7 @@ Xlad vrefp vrefn pd t065 t070 t075 t080 t085 t090 t095 t100 t105 t110 t115 vdda 
 
 * STAGE 1
 Xs1 vinp vinn r1p r1n vrefp vrefn vcm t065 t075 t085 t095 t105 t115
-+ p1 p1b p1e p1eb p2 p2b cka pd preset ib1 cal cal_step cal_down
++ p1 p1b p1e p1eb p2 cka pd preset ib1 cal cal_step cal_down
 + cal_level6 cal_level5 cal_level4 cal_level3 cal_level2 cal_level1 cal_level0
 + cal_d1_5 cal_d1_4 cal_d1_3 cal_d1_2 cal_d1_1 cal_d1_0
 + d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 vdda vssa brolift_stage1

@@ -1,4 +1,4 @@
-.subckt brolift_s1_comparator inp inn refp refn vcm p1 p1b p2 p2b ck q qb vdda vssa
+.subckt brolift_s1_comparator inp inn refp refn vcm p1 p1b p2 ck q qb vdda vssa
 
 * INPUT CAPACITORS
 * Each side holds its tap on a capacitor whose top plate is reset to VCM in p2, and tracks its
@@ -12,24 +12,29 @@ XCn gn bn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to XCp
 * Every switch passes a level between 0.35 and 1.45 V, so all are low-Vt transmission gates.
 * The input switches stay on until p1 falls, 0.5 to 1 ns after p1e, so they hold the plates
 * through the latch's kick. The taps return only in p2.
-* They follow p2 through two inverters, so the top plates are released first and the tap
-* switches' charge lands on driven bottom plates.
+* The top-plate reset follows p2 and its first local inverter, the taps the third and fourth,
+* so the top plates are released first and the tap switches' charge lands on driven bottom
+* plates. The global p2b arrives too late at ss_cold for the reset.
 XMdp p2x p2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay inverter
 XMdn p2x p2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ delay inverter
 XMep p2d p2x vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay inverter
 XMen p2d p2x vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ delay inverter
+XMfp p2e p2d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay inverter
+XMfn p2e p2d vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ delay inverter
+XMhp p2f p2e vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay inverter
+XMhn p2f p2e vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ delay inverter
 XMip bp p1 inp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input, wide so the latch's kick on the plate stays small and alike on both sides
 XMipp bp p1b inp vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input, twice the NMOS width for a like resistance
 XMin bn p1 inn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMip
 XMinp bn p1b inn vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMipp
-XMtp bp p2d refp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap
-XMtpp bp p2x refp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap
-XMtn bn p2d refn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMtp
-XMtnp bn p2x refn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMtpp
+XMtp bp p2f refp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap
+XMtpp bp p2e refp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap
+XMtn bn p2f refn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMtp
+XMtnp bn p2e refn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMtpp
 XMrp gp p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top-plate reset
-XMrpp gp p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top-plate reset
+XMrpp gp p2x vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top-plate reset
 XMrn gn p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMrp
-XMrnp gn p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMrpp
+XMrnp gn p2x vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMrpp
 
 * TAIL
 XMtail tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as in the comparator of the later stages

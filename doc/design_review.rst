@@ -207,14 +207,14 @@ ff_hot with short single-block runs and hand calculation, and reported the fault
        the top-plate reset 320 ps after it, so the tap level's channel charge is stored, up to about
        10 mV at the 1.15 V tap
      - Low
-     - None in the cells yet. Driving the reset from the comparator's first local inverter of p2 and
-       the taps from the third and fourth released the top plates 195 ps ahead of the taps at ss_cold
-       and moved the thresholds of the stage1 testbench by at most 0.38 mV. It was taken back when the
-       s1_cm testbench then took more than 18 CPU-minutes at ss_cold, but that slowdown came from the
-       testbench's behavioural input sources, which were replaced afterwards: with the new testbench
-       the change ran in 192 CPU-seconds there (extracted MDAC, 23.1 mV of output common-mode error at
-       0.85 V). It waits to be applied again with a whole CI run
-     - the measured thresholds include it (s1_cm, s1_comparators); on the pending list
+     - The top-plate reset now opens on p2 and on the comparator's first local inverter of p2, and
+       the taps on the third and fourth. At ss_cold the reset's PMOS opens 331 ps after p2 falls
+       and the first tap 526 ps after it (one comparator, ideal p2 through 50 ohm). The thresholds
+       of the stage1 testbench moved by at most 0.38 mV at the three corners. A first application was
+       taken back when the s1_cm testbench took more than 18 CPU-minutes at ss_cold, a slowdown that
+       came from the testbench's behavioural input sources; with their replacement the change ran in
+       192 CPU-seconds there
+     - stage1 at ss_cold and ff_hot (thresholds), s1_cm and s1_comparators
    * - The plates do not float while the latch decides: p1 falls 0.48 ns (ff_hot) to 0.97 ns (ss_cold)
        after p1e, and below 10 mV of overdrive the input switches open during regeneration. Decisions
        at 0.5 mV were right at ff_hot. The cell comment and notes said otherwise

@@ -141,7 +141,7 @@ def deck():
             "Xlad vrefp vrefn pd t065 t070 t075 t080 t085 t090 t095 t100 t105 t110 t115 vdda 0 brolift_ladder", "",
             "* STAGE 1",
             "Xs1 vinp vinn resp resn vrefp vrefn vcm t065 t075 t085 t095 t105 t115",
-            "+ p1 p1b p1e p1eb p2 p2b cka pd preset ib1 cal cal_step cal_down",
+            "+ p1 p1b p1e p1eb p2 cka pd preset ib1 cal cal_step cal_down",
             "+ cal_level6 cal_level5 cal_level4 cal_level3 cal_level2 cal_level1 cal_level0",
             "+ cal_d1_5 cal_d1_4 cal_d1_3 cal_d1_2 cal_d1_1 cal_d1_0",
             "+ d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 vdda 0 brolift_stage1", ""]
@@ -173,7 +173,7 @@ def deck():
                 f"Bp{n} thp{n}_s 0 V={VCM} + ({nominal}m + v(x{n})) / 2",
                 f"Bn{n} thn{n}_s 0 V={VCM} - ({nominal}m + v(x{n})) / 2",
                 f"Rp{n} thp{n}_s thp{n} 25", f"Rn{n} thn{n}_s thn{n} 25",
-                f"Xthr{n} thp{n} thn{n} {tap_p} {tap_n} vcm p1 p1b p2 p2b cka q{n} qb{n} vdda 0 brolift_s1_comparator",
+                f"Xthr{n} thp{n} thn{n} {tap_p} {tap_n} vcm p1 p1b p2 cka q{n} qb{n} vdda 0 brolift_s1_comparator",
                 f"Cq{n} q{n} 0 10f", f"Cqb{n} qb{n} 0 10f"]
     out += ["",
             "* STAGE 2",

@@ -31,7 +31,7 @@ its own instance.
 | brolift_s1_decode | trk sumb rsta en enb h_b1..h_b7 h_c8 h_c4 h_c2 h_c1 h_st, p1 p1b p1e p2 preset pd cal cal_step cal_down cal_level6..0 cal_d1_5..0 d1_5..0 vdda vssa |
 | brolift_mdac1 | pb1..pc0, nb1..nc0, resp resn vrefp vrefn vcm p1 p2 preset pd ib sumb rsta en enb h_b1..h_c1 h_st vdda vssa |
 | brolift_s1_ota | inp inn outp outn senp senn vcm vsum vctl vref p1 p2 preset pd ib vdda vssa |
-| brolift_s1_comparator | inp inn refp refn vcm p1 p1b p2 p2b ck q qb vdda vssa |
+| brolift_s1_comparator | inp inn refp refn vcm p1 p1b p2 ck q qb vdda vssa |
 
 senp and senn are the CMFB sense inputs. The parent ties them to the outputs, and the loop testbench breaks
 the loop between the outputs and them. vctl and vref bring out the CMFB control and its reference for the loop testbench and
@@ -132,12 +132,13 @@ mode (see the failure note on the stage-1 comparator).
 - The input switches are wide (8 um NMOS, 16 um PMOS). When the latch fires, the channel charge of the pair
   kicks the floating plates, and through 1 um switches that kick reached 140 mV, more on the side whose
   switch passed the higher level, and turned decisions over.
-- The taps return through two inverters after p2 rises and leave after p2 falls, which is meant to
-  release the top plates first. At ss_cold the tap switches open 180 to 250 ps after p2 falls and the
-  top-plate reset, driven from the global p2b, 320 ps after it, so the tap level's channel charge is
-  stored (up to about 10 mV at the 1.15 V tap). The measured thresholds include it, and the fault is on
-  the pending list. The input switches are still on while the latch decides, because p1 falls 0.48 ns
-  (ff_hot) to 0.97 ns (ss_cold) after p1e, so they hold the plates through the kick.
+- The top-plate reset opens on p2 and on the first of four local inverters of p2, the taps on the
+  third and fourth, so the top plates are released before the taps and the taps' channel charge lands
+  on driven bottom plates. At ss_cold the reset opens 331 ps after p2 falls and the first tap 526 ps
+  after it (one comparator, p2 through 50 ohm). Driven from the global p2b, the reset had opened after
+  the taps there and stored up to about 10 mV of tap charge. The input switches are still on while the
+  latch decides, because p1 falls 0.48 ns (ff_hot) to 0.97 ns (ss_cold) after p1e, so they hold the
+  plates through the kick.
 - The input-referred offset of one comparator with its tap is 4.7 mV sigma over 8 mismatch samples at tt
   (`signoff sim signoff/brolift.toml s1_comparators --corner tt`, schematic). The threshold margins below
   are held against the 30 mV (3 sigma) that the plan allows.
