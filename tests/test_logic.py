@@ -1,4 +1,5 @@
 import subprocess
+import sys
 
 import pytest
 
@@ -94,3 +95,67 @@ def test_reset_test_fails_without_its_logic(tmp_path):
     result = run_reset(tmp_path / "none.sv")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# CALIBRATION-ENGINE BENCH ON THE PIPELINE MODEL
+sys.path.insert(0, str(ROOT / "scripts"))
+import logic_bench  # noqa: E402
+
+FAULT = ROOT / "tests" / "faults" / "lms_update_sign.patch"
+
+
+def run_logic_bench(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "logic_bench.py"), *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=900)
+
+
+def bench_figures(result):
+    return {name: int(number) for name, _, number in
+            (line.partition(" = ") for line in result.stdout.splitlines())}
+
+
+def test_logic_bench_summary_is_read():
+    output = "gain +5%: eta1 0.25\nFAIL at 10.0 ns: x\ncalibration_clocks = 8198\nchecks = 12\nfailures = 3\n"
+    assert logic_bench.summary(output) == {"calibration_clocks": 8198, "checks": 12, "failures": 3}
+
+
+@pytest.mark.parametrize("output", [
+    "checks = 12\ncalibration_clocks = 8198\n",
+    "failures = 0\nchecks = 12\ncalibration_clocks = 8198\nfailures = 0\n",
+    "failures = 0\nchecks = 0\ncalibration_clocks = 8198\n",
+    "failures = none\nchecks = 12\ncalibration_clocks = 8198\n",
+])
+def test_logic_bench_summary_refuses_a_broken_log(output):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.summary(output)
+
+
+def test_logic_bench_fails_when_the_logic_does_not_compile(tmp_path):
+    broken = tmp_path / "brolift_logic.sv"
+    broken.write_text(RTL.read_text().replace("endmodule", "", 1))
+    result = run_logic_bench("--rtl", broken)
+    assert result.returncode != 0
+    assert "iverilog failed" in result.stderr
+    assert "failures" not in result.stdout
+
+
+def test_logic_bench_fails_without_its_parameters(tmp_path):
+    result = run_logic_bench("--params", tmp_path / "none.txt")
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+
+
+def test_logic_bench_passes_and_catches_the_reversed_lms_update(tmp_path):
+    result = run_logic_bench()
+    assert result.returncode == 0, result.stderr
+    values = bench_figures(result)
+    assert values["failures"] == 0, result.stderr
+    assert values["checks"] > 100_000
+
+    copy = tmp_path / "brolift_logic.sv"
+    copy.write_text(RTL.read_text())
+    subprocess.run(["patch", "-s", str(copy), str(FAULT)], check=True, timeout=60)
+    planted = run_logic_bench("--rtl", copy)
+    assert planted.returncode == 0, planted.stderr
+    assert bench_figures(planted)["failures"] > 0
+    assert "did not converge" in planted.stderr
