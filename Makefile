@@ -2,11 +2,15 @@
 
 all: rtl netlists layout
 
-rtl: build/brolift_cosim.vvp
+rtl: build/brolift_cosim.vvp build/brolift_cal_cosim.vvp
 
 build/brolift_cosim.vvp: benches/cosim/brolift_cosim.sv rtl/brolift_logic.sv rtl/brolift_start_coeffs.svh
 	mkdir -p build
 	iverilog -g2012 -I rtl -s brolift_cosim -o $@ benches/cosim/brolift_cosim.sv rtl/brolift_logic.sv
+
+build/brolift_cal_cosim.vvp: benches/cosim/brolift_cal_cosim.sv rtl/brolift_logic.sv rtl/brolift_start_coeffs.svh
+	mkdir -p build
+	iverilog -g2012 -I rtl -s brolift_cal_cosim -o $@ benches/cosim/brolift_cal_cosim.sv rtl/brolift_logic.sv
 
 # NETLIST OF THE DRAWN STAGE-1 MDAC
 # The block's own cell with the three cells below it, for the configuration that signs it off alone.
