@@ -205,6 +205,7 @@ def deck():
                 f"let set_{label} = last_{label} - {mid_rise(k)}",
                 f"if set_{label} gt settle", f"  let settle = set_{label}", "end"]
     out += ["let settle_ns = settle * 1e9", "",
+            "* RESIDUE FOR THE SETTLING CURVE", "wrdata stage1_residue.txt vres v(phi2)", "",
             "* CALIBRATION CONVERSIONS",
             "* Levels 1, 64 and 127, plain and with the step, added at level 1 and subtracted above."]
     for k, label in zip(range(8, 14), ("c1p", "c1s", "c64p", "c64s", "c127p", "c127s")):

@@ -14,6 +14,29 @@ leaves saturation and the amplifier's offset rises steeply (+7.4 mV there, +20 m
 sweep of the amplifier alone). The extracted wiring moves the operating point further up that slope. The
 design review of the stage-1 change had found the 1.35 mV of margin that this case had on the schematic.
 
-Fix: none yet. The loop needs its integration stopped in the sharing phase, where the amplifier sees VCM on
-both inputs and integrates its offset unopposed, or an autozeroed amplifier, so that the offset reaches the
-output once and with room for the pair's mismatch. The row stands on the pending list with this figure.
+Where the reference sits: a copy of the s1_cm deck that also reads the reference vref and the replica
+diode's gate vrd at the end of the run (extracted MDAC, commit 339035a) gives vref 108 mV under VDDA and
+125 mV above vrd at ff_hot and 0.95 V, 736 mV under VDDA and 141 mV below vrd at ss_cold and 0.85 V, and
+24 mV below vrd at tt and 0.9 V. The loop therefore has to move the load bias by the current of a factor of
+about 16 at ff_hot, and the mirror of its amplifier then works with 0.11 V across it.
+
+Attempt 2, the amplifier's tail gated by the charge phase (an NMOS switch in series with XMet, driven by
+chg, put into a copy of the extracted netlist): 70.3 mV at ff_hot and 0.95 V, worse. Conversions 3 to 9
+read 24 to 70 mV. Each turn-on of the tail recharges the mirror's gate through the reference, as the
+schematic study recorded in the note on the stage-1 output common mode had found, and the extraction does
+not change that.
+
+Attempt 3, the loop amplifier setting the replica's current (put into a copy of the extracted netlist):
+the amplifier's output drove the gate of the replica's 12 um sink, with 1 pF on that gate and PRESET tying it
+to vsum, and the reference became the replica diode's gate, so the amplifier's output no longer had to come
+near VDDA. It gave 154 mV at ff_hot and 0.95 V and 134 mV at ss_cold and 0.85 V. At ff_hot the sink needs
+about a sixteenth of its PRESET current, so its gate must sit below vsum, while the output of an NMOS-input
+amplifier cannot fall below its tail node, about 0.55 V there. At ss_cold the error swung between -134 and
++134 mV from one conversion to the next, because the loop gain per conversion rose above 2.
+
+Cause of all three: the load bias that the output common mode asks for moves by a factor of about 16 in
+current density from the replica's between corners, because the 0.35 um low-Vt loads carry the current at a
+Vsd far from the diode's own, and any amplifier that closes the loop runs out of headroom at one end of that
+range. The row stands on the pending list as out of reach in this amplifier with its best figure, 40.4 mV
+(run D). The next step is in the amplifier itself: longer loads, whose current depends less on Vsd, so that
+a replica predicts them, which moves the stack's headroom at ss_cold and needs the drawn amplifier redone.
