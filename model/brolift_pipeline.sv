@@ -24,7 +24,7 @@ module brolift_pipeline (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real HALF_PERIOD = 50.0;   // ns from one stage's latch to the next
-    localparam real LATCH_DELAY = 1.0;    // ns from the latch edge to a settled decision
+    localparam real DECISION_WINDOW = 4.0;   // ns of unknown decision after the latch edge
     localparam int  NAME_COUNT = 76;
     localparam int  P = 0;
     localparam int  N = 1;
@@ -288,7 +288,8 @@ module brolift_pipeline (
     // CONVERSION
     // Stage 1 samples at the PHI1 falling edge and its comparators a skew later.
     // Stage k latches (k - 1) half periods after stage 1, the flash half a period after
-    // stage 7, and each decision settles a latch delay after its edge.
+    // stage 7. Each decision is unknown from its latch edge for the decision window, so a
+    // capture inside that window makes the word unknown.
     real        residue;       // stage-1 residue of the last sample, V
     logic [5:0] applied_d1;    // decision on the stage-1 DAC of the last sample
 
@@ -314,14 +315,22 @@ module brolift_pipeline (
             residue = stage1_output(sampled, cal, cal_level, cal_step, cal_down, applied_d1, noise_p, noise_n)
                     + vos + gaussian(noise1);
             back_end(residue);
-            d1 <= #(LATCH_DELAY) decision;
-            d2 <= #(HALF_PERIOD + LATCH_DELAY) stage_bits[2];
-            d3 <= #(2.0 * HALF_PERIOD + LATCH_DELAY) stage_bits[3];
-            d4 <= #(3.0 * HALF_PERIOD + LATCH_DELAY) stage_bits[4];
-            d5 <= #(4.0 * HALF_PERIOD + LATCH_DELAY) stage_bits[5];
-            d6 <= #(5.0 * HALF_PERIOD + LATCH_DELAY) stage_bits[6];
-            d7 <= #(6.0 * HALF_PERIOD + LATCH_DELAY) stage_bits[7];
-            df <= #(7.0 * HALF_PERIOD + LATCH_DELAY) flash_bits;
+            d1 <= #(0.0) 'x;
+            d2 <= #(HALF_PERIOD) 'x;
+            d3 <= #(2.0 * HALF_PERIOD) 'x;
+            d4 <= #(3.0 * HALF_PERIOD) 'x;
+            d5 <= #(4.0 * HALF_PERIOD) 'x;
+            d6 <= #(5.0 * HALF_PERIOD) 'x;
+            d7 <= #(6.0 * HALF_PERIOD) 'x;
+            df <= #(7.0 * HALF_PERIOD) 'x;
+            d1 <= #(DECISION_WINDOW) decision;
+            d2 <= #(HALF_PERIOD + DECISION_WINDOW) stage_bits[2];
+            d3 <= #(2.0 * HALF_PERIOD + DECISION_WINDOW) stage_bits[3];
+            d4 <= #(3.0 * HALF_PERIOD + DECISION_WINDOW) stage_bits[4];
+            d5 <= #(4.0 * HALF_PERIOD + DECISION_WINDOW) stage_bits[5];
+            d6 <= #(5.0 * HALF_PERIOD + DECISION_WINDOW) stage_bits[6];
+            d7 <= #(6.0 * HALF_PERIOD + DECISION_WINDOW) stage_bits[7];
+            df <= #(7.0 * HALF_PERIOD + DECISION_WINDOW) flash_bits;
         end
     end
 

@@ -360,7 +360,7 @@ module brolift_logic_bench;
         real expected, difference;
         @(negedge clk);
         #0.5 sample = fall_count - 1;
-        #((stage - 1) * HALF_PERIOD + 1.5);
+        #((stage - 1) * HALF_PERIOD + 4.5);
         case (stage)
             1: sign = d1[2] ? -1 : 1;
             2: sign = d2[1] ? -1 : 1;

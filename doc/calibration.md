@@ -77,6 +77,11 @@ seen there restores the values that were held when the calibration began, on the
 after PD rises. A PD edge that falls on the edge that catches an update can therefore spoil only the
 candidate, never the coefficients.
 
+PD that rises after the rising edge S + 8198, while cal_busy is still high for its last two clocks,
+keeps the finished coefficients, because the last update is already written. cal_busy then falls the
+same way as after an abort, so a host that needs to know whether a calibration finished must not
+assert PD within 200 ns of the end of cal_busy's 8200 clocks.
+
 A rising edge of cal_start while PD is low but VALID has not risen yet is held, with cal_busy high
 at once. The calibration begins on the rising edge after the wake-up count finishes, the 19th rising
 edge after PD falls, so VALID stays low from PD through the end of the calibration. An edge of

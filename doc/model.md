@@ -91,11 +91,13 @@ one number, or a name left out.
 tests/cases/model_params_tt.txt is a typical file written by hand for development. Its capacitors are
 the drawn units of 7.8 fF, and it puts 69.7 fF of other capacitance on each summing node, which with
 s1_a0 = 83.2 (38.4 dB, loops testbench at tt) gives G1 = 3.756, the gain of the stage-1 transfer fit
-at tt. s1_k3 gives that fit's eta3 of 0.00008. The thresholds sit near +-92, +-278 and +-450 mV,
-about one comparator sigma (4.7 mV) from +-94, +-274 and +-452 mV. The later stages lose gain to their
-open-loop gains of 66.0, 65.8 and 64.7 dB (loops testbench at tt) with a feedback factor of 0.44, and
-the harmonics give the sampler's 80.9 dB SFDR at tt. The noise figures split the noise testbench's
-terms at tt between the stages. None of it comes from a block simulation of the model's own.
+at tt. s1_k3 gives that fit's eta3 of 0.00008. The thresholds are the tt row of
+benches/stage1_thresholds.csv (+-103, +-309 and +-507 mV, as the converter shows them) moved by draws of
+about one comparator sigma (4.7 mV). The later stages lose gain to their open-loop gains of 66.0, 65.8
+and 64.7 dB (loops testbench at tt) with a feedback factor of 0.44, and the harmonics give the sampler's
+80.9 dB SFDR at tt. The stage-1 and stage-2 noise figures split the noise testbench's 174.6 uV at tt
+between those two stages. The noise testbench does not cover stages 3 to 7, so their figures are an
+estimate, which adds about 79 uV at the input. None of it comes from a block simulation of the model's own.
 
 ## Bench and runner
 
