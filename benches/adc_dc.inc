@@ -1,6 +1,7 @@
 * Brolift converter on transistors with its logic, DC staircase at the start coefficients
 * The deck that includes this sets the input common mode dc_cm.
 
+.param cosim_delay = 20n
 .include benches/converter.inc
 
 * The tolerance of the sine deck, whose words it kept within 4 codes.
@@ -19,6 +20,8 @@ Vrst rst_src 0 pwl(0 0 50n 0 50.5n {vdd})
 
 .control
 set num_threads=1
+* The logic sees its inputs 20 ns late (cosim_delay), which lets ngspice keep trtol at 7.
+set xtrtol=7
 
 * CORNER
 * The stimulus picks its table by process and supply, and the temperature is checked here.

@@ -1,5 +1,6 @@
 Brolift converter on transistors, 4.9 MHz sine at -1 dBFS
 
+.param cosim_delay = 20n
 .include benches/converter.inc
 
 * With reltol = 2e-3 and only the supply saved, the first 3 us took 28% less CPU than at the
@@ -16,6 +17,8 @@ Vrst rst_src 0 pwl(0 0 50n 0 50.5n {vdd})
 
 .control
 set num_threads=1
+* The logic sees its inputs 20 ns late (cosim_delay), which lets ngspice keep trtol at 7.
+set xtrtol=7
 
 * Words are valid from 1.85 us. The record is the first 100 valid words, and the run ends
 * once the last of them is logged. Only the supply is kept for the power.

@@ -55,7 +55,9 @@ xdf1 change_gate df1 vdda vssa demo_inverter
 xdf0 low_gate df0 vdda vssa demo_inverter
 
 * LOGIC
+.param cosim_delay = 20n
 .include benches/cosim.inc
+.include benches/cosim_word.inc
 
 * LOADS ON THE LOGIC OUTPUTS
 cpreset preset 0 20f $ wire
@@ -76,6 +78,8 @@ cdout0 dout0 0 20f $ wire
 
 .control
 set num_threads=1
+* The logic sees its inputs 20 ns late (cosim_delay), which lets ngspice keep trtol at 7.
+set xtrtol=7
 tran 0.5n 3.2u
 
 * WORD ON THE ANALOG NETS
@@ -91,9 +95,10 @@ meas tran code_b find word at=3.15u
 meas tran preset_fall when v(preset)=threshold fall=1
 meas tran valid_rise when v(valid)=threshold rise=1
 
-* Clocks counted in rising edges from the first one after reset, at 200 ns.
-let preset_clocks = (preset_fall - 200n) / 100n + 1
-let valid_clocks = (valid_rise - 200n) / 100n + 1
+* Clocks counted in rising edges from the first one after reset, at 200 ns, which the logic
+* sees 20 ns late.
+let preset_clocks = (preset_fall - 220n) / 100n + 1
+let valid_clocks = (valid_rise - 220n) / 100n + 1
 echo "preset_clocks = $&preset_clocks"
 echo "valid_clocks = $&valid_clocks"
 .endc

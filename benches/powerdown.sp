@@ -1,5 +1,6 @@
 Brolift supply current in power-down
 
+.param cosim_delay = 20n
 .include benches/converter.inc
 
 * INPUT AND CONTROLS
@@ -11,6 +12,8 @@ Vrst rst_src 0 pwl(0 0 150n 0 150.5n {vdd})
 
 .control
 set num_threads=1
+* The logic sees its inputs 20 ns late (cosim_delay), which lets ngspice keep trtol at 7.
+set xtrtol=7
 
 * Only the supply current is kept.
 save i(vdda)

@@ -1,5 +1,9 @@
 Brolift wake-up from power-down with a large stage-1 residue
 
+* PD falls on a PHI1 edge, and seen 20 ns late with xtrtol = 7 its edge fell into the bias start
+* at ff_hot, where ngspice stepped back behind the logic. The logic therefore sees its inputs
+* at once here, and ngspice keeps trtol at 1.
+.param cosim_delay = 50p
 .include benches/converter.inc
 
 * INPUT

@@ -186,7 +186,7 @@ def stimulus(corners, tables, source):
              f".param dc_table = {{{table}}}",
              ".csparam dc_table = {dc_table}",
              ".csparam dc_table_temp = " + choice([f"{corners[name]['temp']:g}" for name in names], 1000),
-             f".csparam dc_stop_ns = {float(first[-1]['end_ns']) + 6 * PERIOD_NS - 20:.1f}",
+             f".csparam dc_stop_ns = {float(first[-1]['end_ns']) + 6 * PERIOD_NS + 10:.1f}",
              "", "* LEVELS"]
     for level in range(len(first)):
         values = [tables[name][level]["vin_v"] for name in names]

@@ -17,6 +17,20 @@ the wrong time.
 
 ## Fix
 
-The converter decks keep ngspice's trtol of 1. The same option halved the wake-up run at tt (627 s
-against 1383 s, the same wake time and no reversal), but a deck that can lose a word this way is not
-used for a figure.
+The logic now sees every input 20 ns after its crossing (cosim_delay in the adc_bridge of
+benches/cosim.inc), so its clock and decision edges reach Icarus while the analog circuit is quiet, and
+the output word, VALID and OVR are no longer driven onto analog nets, whose edges at every clock made
+ngspice reject steps right after the logic had run. With both, and `set xtrtol=7`, these runs had no
+reversal (extracted stage 1):
+
+| Run | CPU | Figure, against trtol 1 |
+|---|---|---|
+| adc_sine at tt (20 ns delay, word still on analog nets) | 2119 s | 58.93 dB, 57.34 dB 10-bit, SFDR 69.4 dB, against 58.84, 56.96 and 69.8 dB in run D; 3 of the first 62 words moved by 4 or 5 codes |
+| wakeup at ss_cold | 802 s | 1.868 us, which holds the 20 ns of the delay, against 1.848 us in 1260 s |
+| adc_dc at ss_cold and ff_hot | 663 s and 633 s | the post found no word for the last level, because the word came 20 ns late; the stop moved 30 ns later |
+
+The cores were shared by up to ten runs. With the word still on analog nets the wake-up run at ss_cold
+reversed three times at 1.42 us, and without it the wake-up run at ff_hot still reversed three times at
+220 ns, where the delayed PD edge falls into the bias start. The wake-up testbench therefore keeps the
+logic's inputs at 50 ps and trtol at 1. The staircase, sine and power-down testbenches take the delay and
+xtrtol = 7, and a reversal in any of them voids its run in sign-off, so a new one cannot pass unseen.
