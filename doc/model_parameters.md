@@ -1,0 +1,166 @@
+# Pipeline model parameters
+
+The pipeline model takes its stage-1 capacitors, amplifier curve, thresholds and noise, the
+back-end residue curves and the sampling-network harmonics from block simulations of the
+transistor cells. benches/model/blocks.py runs them inside a signoff command bench, once for each
+corner and mismatch sample, and writes one parameter file (`name value` a line) for the model. It
+also prints each figure as `name = number`. Each deck includes the run's model header and cell
+netlist, in which brolift_mdac1 is its capacitance extraction, and runs in plain `ngspice -b` on one
+thread. The script fails when a deck exits with an error, when ngspice reports an error or a failed
+measure, or when a figure is missing, unreadable or still holds the deck's unfound marker.
+
+## Decks
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| amplifier | extracted stage-1 MDAC in its amplify phase with D1 = 0, its decode, bias and the stage-2 sampling network | every capacitor group, s1_c_*_x, s1_noise_uv |
+| conversion | extracted stage-1 MDAC with decode, clock generator, bias, ladder and the real stage 2 (250 fF, loaded by 125 fF) as its load, eight calibration conversions | s1_a0, s1_k3, s1_vos, s1_skew_ps |
+| thresholds | the six brolift_s1_comparator on the ladder and clock generator | s1_thr_1 to s1_thr_6 |
+| back_end | brolift_stage15 at 250, 125 and 60 fF, each from its own 25 ohm source and loaded by what the next stage samples | sK_gain, sK_k3, sK_vos |
+| back_end_noise | each Miller stage at 250, 125 and 60 fF in its amplify network | sK_noise_uv |
+| sampler | both bootstraps, both arrays, the switch cell, the decode, the amplifier as the source of vsum, the six comparators on the pins | samp_hd2, samp_hd3 |
+| transistor_gain | the whole stage 1 with bootstraps and sub-ADC and the real stage 2, +50 and -50 mV | transistor_gain (only with `--transistor-gain`) |
+
+The extracted MDAC is the first instance of the amplifier, conversion and transistor-gain decks,
+so a mismatch sample draws the same capacitors in all three. Each of those decks prints the drawn
+value of six MIM units spread over the array, and the script fails if they differ.
+
+## Measurements
+
+- Capacitor groups. The drivers are disabled and every plate and output sits on its own probe
+  source at its amplify-phase level. With the p summing node on 1 V and the n one on j V in one AC
+  analysis at 1 MHz, the imaginary part of each p-plate probe's current and the real part of each
+  n-plate probe's current give the group's capacitance, and the current of each summing node's own
+  probe gives its whole capacitance. CF is read the other way round in a second analysis, from
+  the current into the held summing nodes while the outputs are driven, because the output probes
+  also carry the amplifier's transconductance current. s1_c_*_x is the whole summing-node
+  capacitance less the fourteen groups, so it holds the amplifier input, the switches and the
+  wiring with the amplifier biased as in the amplify phase.
+- Stage-1 amplifier. The conversion deck runs three mid-scale calibration conversions while the
+  CMFB reference loop settles and then levels 1, 64 and 127 with D1 = -3, 0 and +3, level 1 also
+  with the step added and level 127 with it subtracted. For each conversion the measured
+  capacitors give the summing-node difference as a + b·vout, and a Gauss-Newton fit finds 1/a0,
+  k3 and vos such that a + b·v = -(v/a0 + k3·v³) with v = vout - vos for all five residues. The
+  model is expected to add vos to the residue that it solves from the charge equation. The script
+  also prints each stepped pair's residue difference, the step in 10-bit LSB that it implies
+  against the span gain of the plain conversions, and the gain that the fitted charge equation
+  gives for inputs of +50 and -50 mV.
+- Thresholds. Each comparator's differential input moves against its last decision by a step
+  that halves every clock, 24 mV first, over seven decisions, which places it within 0.4 mV. A
+  search that ends more than 47 mV from nominal, against its reach, fails the run.
+- Skew. s1_skew_ps is the time from p1e falling to cka rising, both at mid-supply, in the
+  conversion deck.
+- Back end. Each stage converts 0, 0.75, -0.55, 0.55 and -0.75 V, with D read from its own
+  comparators, and res = g·(u + k3·u³) + vos with u = Vin - D·Vref/2 is fitted by least squares.
+  The levels alternate in sign as residues do, because a Miller stage keeps about 0.2% of its last
+  residue (below). Stages 5 to 7 have the 60 fF of stage 4 and take its figures, so under
+  mismatch they share one draw. sK_cs is the sampling capacitance a side that the cell draws.
+- Noise. s1_noise_uv and sK_noise_uv are .noise estimates: the output noise of each amplifier in
+  its amplify network from 100 kHz to 10 GHz, referred to its differential residue. The summing
+  nodes hang on 100 Mohm and a servo sets each CMFB node, both acting far below 100 kHz.
+- Sampling network. The input is a 4.9 MHz sine at -1 dBFS whose phase ramps in each hold, so that
+  eight samples fall on eight phases spread over a cycle, in opposite pairs as at the test
+  frequency. A least-squares fit of the first three harmonics to the held summing-node
+  difference gives samp_hd2 and samp_hd3 as the coefficients that make the same harmonics from a
+  sine, each with the sign of its in-phase part.
+
+## Figures
+
+The figures come from `signoff sim CONFIG model_blocks --corner C` at tt, ss_cold and ff_hot, where
+CONFIG is signoff/brolift.toml with this bench added, with the extracted stage-1 MDAC and every
+other block on the schematic. The bench ran with `--jobs 1`, which changes nothing but the order
+of the decks.
+
+```
+[[bench]]
+name = "model_blocks"
+command = "python3 benches/model/blocks.py $SIGNOFF_DIR/params.txt"
+cell = ["brolift_mdac1", "brolift_s1_decode", "brolift_bias", "brolift_clkgen", "brolift_ladder",
+        "brolift_s1_comparator", "brolift_comparator", "brolift_ota_miller", "brolift_mdac15_array",
+        "brolift_bootstrap"]
+minutes = 20
+```
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| s1_c_p_b1, s1_c_n_b1 (fF) | 134.17, 134.12 | 162.38, 162.27 | 109.89, 109.88 |
+| s1_c_p_b7, s1_c_n_b7 (fF) | 133.87, 133.81 | 162.08, 161.96 | 109.59, 109.57 |
+| s1_c_p_c8, s1_c_p_c0 (fF) | 67.215, 8.469 | 81.318, 10.232 | 55.075, 6.952 |
+| s1_c_p_st, s1_c_n_st (fF) | 33.729, 33.721 | 40.779, 40.756 | 27.660, 27.662 |
+| s1_c_p_cf, s1_c_n_cf (fF) | 268.24, 268.80 | 324.64, 324.58 | 219.81, 220.82 |
+| s1_c_p_x, s1_c_n_x (fF) | 150.2, 147.6 | 151.1, 149.0 | 149.4, 146.5 |
+| s1_a0 (V/V) | 93.92 | 76.55 | 82.59 |
+| s1_k3 (1/V²) | 0.00191 | 0.00148 | 0.00293 |
+| s1_vos (mV) | -0.760 | -0.206 | -1.154 |
+| stage-1 fit scatter (uV rms) | 122 | 1058 | 99 |
+| step at level 1, level 127 (LSB) | 31.93, 32.00 | 32.38, 31.59 | 31.87, 31.93 |
+| gain of the charge equation, ±50 mV | 3.7709 | 3.7300 | 3.7309 |
+| s1_thr_1, _2, _3 (mV) | -506.4, -307.1, -102.6 | -499.6, -299.6, -90.6 | -499.6, -299.6, -99.6 |
+| s1_thr_4, _5, _6 (mV) | 102.6, 307.1, 506.4 | 90.6, 299.6, 499.6 | 99.6, 299.6, 499.6 |
+| s1_skew_ps | 23.7 | 39.0 | 7.6 |
+| s1_noise_uv | 308 | 267 | 215 |
+| s2, s3, s4 gain | 2.0003, 2.0005, 1.9977 | 1.9982, 1.9959, 1.9934 | 2.0020, 2.0021, 1.9965 |
+| s2, s3, s4 k3 (1/V²) | -0.0036, -0.0040, 0.0011 | 0.0034, 0.0125, 0.0189 | -0.0108, -0.0125, -0.0051 |
+| s2, s3, s4 vos (mV) | 0.212, 0.251, 0.345 | 0.172, 0.285, 0.365 | 0.211, 0.247, 0.348 |
+| s2, s3, s4 fit scatter (uV rms) | 116, 140, 198 | 111, 183, 229 | 111, 126, 189 |
+| s2, s3, s4 noise (uV) | 658, 836, 1032 | 555, 685, 820 | 829, 1079, 1363 |
+| samp_hd2 (1/V) | -1.51e-05 | -5.70e-05 | 5.65e-06 |
+| samp_hd3 (1/V²) | -2.46e-04 | -3.56e-04 | 4.35e-04 |
+
+## Cost
+
+CPU seconds of each deck in the same runs, one deck at a time (`--jobs 1`), on a machine shared with
+other simulations, which can raise a figure by half:
+
+| Deck | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| conversion | 90 | 77 | 79 |
+| sampler | 215 | 192 | 206 |
+| amplifier | 12 | 10 | 7 |
+| back_end | 41 | 41 | 40 |
+| thresholds | 17 | 20 | 15 |
+| back_end_noise | 5 | 4 | 5 |
+| all decks | 379 | 343 | 352 |
+
+The runs do not meet the 90 CPU-seconds that a run may take in CI. The sampling network needs
+reltol = 1e-4, because at the default tolerance the held charge scatters by a few hundred
+microvolts, and at that tolerance its 10 clocks cost about 200 s. A run at the default tolerance
+took 110 s and moved samp_hd3 by 40%. The stage-1 conversions cost 7 to 10 s a clock of the
+extracted MDAC with the real stage 2, and they need three clocks of settling ahead of the five
+that are fitted. Without the sampling network a run takes about 150 s.
+
+## Open points
+
+- Memory. A Miller stage keeps part of its last residue: -0.55 V into stage 3 after +0.75 V gave
+  a residue 0.31 mV above 2u, and after -0.75 V 2.32 mV below it, 2.74 mV in stage 4 (tt,
+  schematic, a copy of the back_end deck with eight levels). The model has no term for it.
+- Stage 1 leaves 0.12 mV rms between its residues and the fitted charge equation at tt and 0.10 mV
+  at ff_hot. The spread moves with the order of the conversions, by up to 0.3 mV for the same
+  conversion, and the first conversions after PRESET read up to 1.8 mV off while the CMFB
+  reference loop settles. With four mid-scale conversions ahead the scatter fell to 43 uV at tt,
+  for one clock more.
+- At ss_cold the raised step at level 1 is 32.38 LSB and the lowered step at level 127 is 31.59
+  LSB, 2.5% apart, against 0.2% at tt. The charge equation has one step weight, so the fit leaves
+  1.06 mV rms there. The cause has not been traced.
+- The charge equation with the fitted amplifier gives a gain of 3.7709 for +50 and -50 mV at tt,
+  and the transistor stage 1 converts them with 3.7563, 0.39% lower. The parameter file has no
+  linear gain of the sampling network, whose fundamental came out 0.26% under the applied
+  amplitude with the nominal capacitor ratio.
+- Eight sampling phases fold the fifth harmonic onto the third, which the sampler testbench puts
+  10 to 13 dB under the third.
+- Stages 5 to 7 share the figures of stage 4, so mismatch does not draw them apart.
+- With mismatch the back end departs from the cubic. In `--samples 2` at tt the 250 fF stage left
+  5.1 and 3.8 mV rms and the 60 fF stage 5.7 mV in sample 1, with single residues up to 22 mV
+  off, while the nominal runs stay within 0.23 mV. The stage-1 capacitors, thresholds and noise
+  moved with the sample as expected (table below), and the stage-1 fit left 55 and 259 uV.
+
+| Figure, tt | nominal | sample 1 | sample 2 |
+|---|---|---|---|
+| s1_c_p_b1, s1_c_p_b2 (fF) | 134.173, 134.158 | 134.098, 134.267 | 134.111, 134.159 |
+| s1_c_p_cf, s1_c_n_cf (fF) | 268.24, 268.80 | 268.14, 268.66 | 268.10, 268.60 |
+| s1_a0, s1_vos (mV) | 93.92, -0.76 | 88.85, -12.08 | 92.80, -19.61 |
+| s1_thr_3, s1_thr_4 (mV) | -102.6, 102.6 | -95.1, 99.6 | -108.6, 111.6 |
+| s2_gain, s4_gain | 2.0003, 1.9977 | 1.9576, 1.9485 | 1.9794, 1.9960 |
+| samp_hd2 (1/V), samp_hd3 (1/V²) | -1.51e-05, -2.46e-04 | -2.26e-05, -2.05e-04 | -1.71e-05, -2.67e-04 |
+
+These come from `signoff sim CONFIG model_blocks --corner tt --samples 2` with the same CONFIG.
