@@ -1,4 +1,4 @@
-.PHONY: all rtl netlists test
+.PHONY: all rtl netlists test model
 
 all: rtl netlists layout
 
@@ -36,6 +36,14 @@ build/layout/brolift_mdac1.gds: layout/mdac1.py cells/brolift_s1_switch.spice
 
 test:
 	python3 -m pytest -q tests
+
+# PIPELINE MODEL AT TT
+# Calibrates and converts the 4.9 MHz sine on the model with the committed tt parameters.
+MODEL_RUN = python3 scripts/model_run.py
+
+model:
+	$(MODEL_RUN) model/params/tt.txt --out build/model/tt --spectrum build/model/tt_spectrum.png
+	@echo "spectrum: build/model/tt_spectrum.png"
 
 # TRANSISTOR SINE AT TT
 SINE_RUN = build/signoff/brolift.sim.adc_sine/spec/adc_sine/tt
@@ -75,3 +83,35 @@ crossings: rtl netlists layout
 .PHONY: staircase-cm
 staircase-cm: rtl netlists layout
 	signoff sim signoff/brolift.toml adc_dc_cm --corner ss_cold --out build/staircase_cm
+
+# PIPELINE MODEL OUTSIDE CI
+# model-params simulates the blocks at each corner, sampling network included, and writes the
+# parameter files that the model targets and the logic testbench read.
+MODEL_CORNERS = tt ss_cold ff_hot
+
+.PHONY: model-params model-record model-linearity model-convergence model-plots
+model-params: netlists layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/brolift.toml model_params --corner $$corner --out build/model_params/$$corner || exit 1; \
+	  python3 scripts/model_params.py build/model_params/$$corner/spec/model_params/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done
+
+model-record:
+	for corner in $(MODEL_CORNERS); do \
+	  $(MODEL_RUN) model/params/$$corner.txt --out build/model/record_$$corner --record 4096 --bin 2007 \
+	    --spectrum doc/plots/model_spectrum_$$corner.png || exit 1; \
+	done
+
+model-linearity:
+	$(MODEL_RUN) model/params/tt.txt --out build/model/linearity --linearity doc/plots/model_linearity.png
+
+model-convergence:
+	$(MODEL_RUN) model/params/tt.txt --out build/model/convergence --gain-offset-pct 5 --trace doc/model_convergence.csv
+	python3 scripts/plot_convergence.py doc/model_convergence.csv doc/plots/model_convergence.png
+
+model-plots: model-record model-linearity model-convergence
+
+# LOGIC THROUGH THE STOCK FLOW
+.PHONY: flow
+flow: rtl
+	python3 flow/run.py

@@ -230,3 +230,86 @@ Cases that hold, from the same review: power-down current of the amplifier and t
 0.19 uA at ff, 125 C, 1.98 V; p1e fall to cka rise 60 to 100 ps; comparator sampling 0.21 to 0.31 ns after
 p1e at ff_hot, at most 6.7 mV at 4.9 MHz and -1 dBFS; decisions made before p1 falls at ss_cold; ladder
 kickback under 0.3 mV by the end of p2; loop gain per conversion of about 1.3 to 1.5, below 2.
+
+Review of the calibration engine and the pipeline model
+-------------------------------------------------------
+
+A reviewer with no part in them read the requirements, the calibration and model sections of the plan,
+the logic with its engine, the model, its runner and the logic testbench, and worked cases with short
+Icarus and model runs of its own, among them an ngspice run at tt of the stage-1 decode cell over all 128
+levels plain and stepped (6144 checks, all matching the engine), a sweep of 103 PD events over a
+calibration and nineteen slips planted in copies of the logic. The last rows are faults found while the
+parts were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - The model's decisions were clean 1 ns after each latch edge and never unknown. A logic that
+       captures the even stages and the flash on the rising edge, 1.5 ns after the stage-2 latch in the
+       circuit, converted every model sample, and the logic testbench caught it only through the order
+       in which Icarus ran two events at the same instant (moving its flip window 0.1 ns gave 0 failures)
+     - Medium
+     - Every decision of the model is unknown for 4 ns from its latch edge, so a capture inside that
+       window makes the word unknown. The same slip now gives 29434 failures
+     - rtl (logic_bench), with the slip applied to a copy of the logic
+   * - The typical parameter file put the stage-1 thresholds at +-92, +-278 and +-450 mV, against
+       +-103, +-309 and +-507 mV in the converter's threshold table, and the model note cited figures
+       that no run had made. The file's stage-3 to 7 noise has no testbench behind it
+     - Low
+     - The thresholds come from the tt row of the converter's table with draws of one comparator
+       sigma, and the note says that the later stages' noise is an estimate
+     - rtl, which runs on that file; model and model_gain run on block simulations
+   * - PD that rises in the last two clocks of cal_busy keeps the finished coefficients, although the
+       plan says that PD during calibration restores the start values, and cal_busy falls the same way
+       after an abort and after a finished calibration
+     - Low
+     - The calibration note states the exception and the 200 ns that a host must leave
+     - none in CI; the reviewer's PD sweep ran it
+   * - The forced decision of the first engine was cast to 5 bits in its rounding, so calibration drove
+       the model's SNDR to 51 dB
+     - High
+     - The width is corrected (failure note on the forced decision's width)
+     - rtl checks the forced decision of all 127 levels
+   * - The back end resolves the residue in steps of 2^-7 Vref, 1.065 10-bit LSB at the input for
+       G1 = 3.756, so the 10-bit code misses about 1024 (1 - G1/4) codes, 63 at tt, with a DNL of -1
+       there. Calibration cannot fill them
+     - Low
+     - None: the stage count and the redundancy are the specification's, and no row holds the DNL.
+       The datasheet states the missing codes, and the SNDR rows include them
+     - `make model-linearity` (63 missing codes, INL within 0.91 LSB on the typical file)
+   * - On the capacitors that the model's block simulation measures on the extracted array at tt, the
+       step group is 33.73 fF against 4/128 of the 1074.4 fF sampling array, 0.46% heavier, because
+       its units carry more wiring than the units of the blocks (8.43 against 8.39 fF a unit). The
+       calibration drives the step to its nominal weight, so it leaves eta1 0.43% under the stage-1
+       inverse (0.26392 against 0.26507), and the 10-bit code lost 0.3 dB to calibration there
+     - Medium
+     - None in the drawing yet. The coefficient row holds the error under 0.5% at every corner, and
+       the 10-bit row on the model stands on the pending list
+     - model (calibration_coefficient_error, conversion_10bit_calibrated, sndr_calibrated)
+   * - The model's block simulations released PRESET at 100 ns, before the bias had started in some
+       mismatch samples, so the Miller stages' CMFB took a wrong charge and a stage-2 output common mode
+       of 0.41 V, which the fit read as a gain of 1.958 and cost a sample 3 dB of SNDR
+     - High
+     - PRESET now lasts four clocks and the first conversion follows it, as the logic's eight clocks
+       do in the converter
+     - model, with mismatch at every corner
+   * - With the logic's inputs seen 20 ns late and xtrtol = 7, the delayed PD edge of the wake-up
+       testbench at ff_hot fell into the bias start, where ngspice stepped back behind the logic three
+       times, which voids a run
+     - Medium
+     - The wake-up testbench keeps the logic's inputs at 50 ps and trtol at 1 (failure note on the
+       co-simulation's time reversals)
+     - wakeup at every corner
+
+Cases that hold, from the same review: the level bits, forced decision, thermometer order and step
+polarity against the decode cell on transistors; the five-edge tag latency against stage A; no overflow of
+the sums, x3 or D at G1 from 3.2 to 3.9 with the cubic term up to 300 times the typical one; coefficient
+errors of 0.006 to 0.33% and 10-bit SNDR of 56.1 to 57.5 dB over that window; every one of 103 PD events
+ending at exactly the start or the finished coefficients, with cal, cal_busy and VALID low within 0.5 ns;
+cal_start held through wake-up and ignored in PD; the charge equation, kT/C of the summing node (106 uV),
+the back-end stage equations, flash and digit weights of the model against the circuit.

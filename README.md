@@ -18,6 +18,22 @@ bits are the 10-bit code.
                     brolift_logic: capture, align, add, correct stage 1 --> DOUT[11:0], VALID, OVR, PRESET
 ```
 
+## Getting started
+
+The first command runs the main job in a few seconds: the real-number pipeline model at tt, with its
+parameters from the block simulations of the transistor cells (model/params/tt.txt), calibrates stage 1
+and converts the 4.9 MHz sine at -1 dBFS, prints the SNDR of the 12-bit word and of the 10-bit code, and
+writes the spectrum before and after calibration to build/model/tt_spectrum.png. The second runs the
+tests.
+
+```
+make model
+make test
+```
+
+`make signoff` runs the whole sign-off of both configurations (see Tools), and `make sine` converts the
+sine on transistors at tt.
+
 ## Results
 
 Every figure below comes from ngspice. Run D is `.ci/run` on a clean clone of commit 566b46f with an
@@ -115,12 +131,17 @@ failure note on CI CPU time and the solver options records. The budget stays on 
 |---|---|---|
 | VINP, VINN | in | analog input, 1.6 Vpp differential, common mode 0.85 to 0.95 V |
 | VREFP, VREFN, VCM | in | 1.3 V, 0.5 V and 0.9 V references from the system, decoupled inside the macro |
-| PHI1, PHI2 | in | non-overlapping 10 MHz clock phases |
+| PHI1, PHI2 | in | non-overlapping 10 MHz clock phases; the logic runs on PHI1 |
 | PD | in | power-down, active high; the logic keeps its coefficients |
+| RST_N | in | asynchronous reset of the logic, coefficients back to their start values |
+| CAL_START | in | a rising edge starts a foreground calibration |
 | VDDA, VSSA | supply | 1.62 to 1.98 V analog supply |
 | DOUT[11:0] | out | offset-binary word, 10-bit code in DOUT[11:2], saturating at 0 and 4095 |
-| VALID | out | low from reset and PD until the pipeline has woken |
+| VALID | out | low from reset and PD until the pipeline has woken, and during calibration |
 | OVR | out | the word was clipped |
+| CAL_BUSY | out | a calibration is pending or running, 8200 clocks |
+
+doc/datasheet.md gives the timing, the calibration sequence and the curves.
 
 ## Layout of the repository
 
@@ -129,7 +150,9 @@ failure note on CI CPU time and the solver options records. The budget stays on 
 | cells/ | one SPICE subcircuit a block, on the kit's devices |
 | layout/ | the klayout.db script that draws the stage-1 MDAC (doc/layout.md) |
 | benches/ | ngspice testbenches and their post scripts |
-| rtl/ | the SystemVerilog logic |
+| rtl/ | the SystemVerilog logic with the calibration engine (doc/calibration.md) |
+| model/ | the real-number pipeline model, its testbench and parameter files (doc/model.md) |
+| flow/ | the script and settings that take the logic through the stock OpenROAD flow (doc/flow.md) |
 | scripts/ | generators and plotting |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | tests of the post scripts and the logic, with their cases |
@@ -138,11 +161,11 @@ failure note on CI CPU time and the solver options records. The budget stays on 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45, Icarus Verilog, KLayout with its Python module, Magic, netgen and the SKY130 PDK under
-`PDK_ROOT`. Only a run whose last line reads
+ngspice 45, Icarus Verilog, KLayout with its Python module, Magic, netgen, the SKY130 PDK under
+`PDK_ROOT` and OpenROAD-flow-scripts with its Yosys and OpenROAD under `FLOW_HOME`. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-Run the tests, then the whole sign-off (both commands work on a fresh clone):
+The tests and the whole sign-off both work on a fresh clone:
 
 ```
 make test
@@ -162,3 +185,6 @@ Longer runs outside CI, whose results are recorded in doc/:
 | `make crossings` | the shortest testbench of each block at ss 125 C 1.62 V, ff -40 C 1.62 V, ff 125 C 1.62 V, and tt with high resistors and low capacitors and the reverse | doc/crossings.md |
 | `make mismatch` | the stage-1 matching testbenches with 30 mismatch samples at tt | doc/mismatch.md |
 | `make staircase-cm` | the DC staircase at ss_cold with the input common mode at 0.85 V | doc/stage1.md |
+| `make model-params` | the model's block simulations at tt, ss_cold and ff_hot with the sampling network, into model/params | doc/model_parameters.md |
+| `make model-plots` | the model at each corner: 4096-point spectra before and after calibration, the ramp histogram (DNL, INL) and the convergence from start values 5% off | doc/datasheet.md |
+| `make flow` | the logic through the stock flow, as the flow testbench runs it | doc/flow.md |
