@@ -883,8 +883,10 @@ def derive_parameters(figures, environment, devices):
         total = amplifier[f"cap_{side}_all"]
         for group, units in GROUPS:
             value = amplifier[f"cap_{side}_{group}"]
-            # The kit's capacitor corners move the MIM density by about 22% either way.
-            if not 0.6 * units * UNIT_FF < value < 1.5 * units * UNIT_FF:
+            # The kit's capacitor corners move the MIM density by about 22% either way, and a
+            # drawn group may hold a unit more or less than its name, which the model then
+            # carries. The bounds only catch a measurement that failed.
+            if not 0.4 * units * UNIT_FF < value < 2.5 * units * UNIT_FF:
                 raise BlockError(f"group {side} {group} measures {value:.4g} fF for {units} units")
             caps[f"{side}_{group}"] = value
         caps[f"{side}_x"] = total - sum(caps[f"{side}_{group}"] for group, _ in GROUPS)

@@ -10,6 +10,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 
+SAMPLING_GROUPS = ["b1", "b2", "b3", "b4", "b5", "b6", "b7", "c8", "c4", "c2", "c1", "c0"]
+
+
+def step_lsb(params):
+    """Step weight that the measured capacitors give, in 10-bit LSB at the input: the step group
+    over the sampling array, times 1024, averaged over both sides (nominal 4/128, 32 LSB)."""
+    values = {}
+    for line in Path(params).read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if len(fields) == 2:
+            values[fields[0]] = float(fields[1])
+    ratios = [values[f"s1_c_{side}_st"] / sum(values[f"s1_c_{side}_{group}"] for group in SAMPLING_GROUPS)
+              for side in "pn"]
+    return 1024 * sum(ratios) / 2
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gain", action="store_true",
@@ -35,6 +51,12 @@ def main(argv=None):
     blocks_log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         print(f"model: block simulations failed, see {blocks_log}", file=sys.stderr)
+        return 1
+
+    try:
+        print(f"step_lsb = {step_lsb(params):.5g}")
+    except (OSError, KeyError, ValueError) as error:
+        print(f"model: unreadable parameter file {params}: {error}", file=sys.stderr)
         return 1
 
     model = [sys.executable, str(ROOT / "scripts" / "model_run.py"), str(params), "--out", str(folder / "model")]

@@ -42,3 +42,12 @@ the recorded decisions afterwards. The decisions then change as they do under an
 
 None of these levers is used, and the decks keep their options. The budget stays on the pending list. It
 needs fewer or shorter runs rather than a looser solver.
+
+## Later
+
+With the logic's inputs seen 20 ns late and the word off the analog nets, `set xtrtol=7` runs the
+staircase, sine and power-down testbenches without time reversals (the failure note on the
+co-simulation's time reversals). The sine at tt then took 2119 CPU-seconds with 58.93 dB, and the
+staircase at tt 680 s with 1.36 LSB, against about 53 and 18 CPU-minutes at trtol 1. The wake-up testbench
+keeps trtol at 1, because its delayed PD edge falls into the bias start.
+

@@ -25,7 +25,7 @@ reversal (extracted stage 1):
 
 | Run | CPU | Figure, against trtol 1 |
 |---|---|---|
-| adc_sine at tt (20 ns delay, word still on analog nets) | 2119 s | 58.93 dB, 57.34 dB 10-bit, SFDR 69.4 dB, against 58.84, 56.96 and 69.8 dB in run D; 3 of the first 62 words moved by 4 or 5 codes |
+| adc_sine at tt (20 ns delay, word still on analog nets) | 2119 s | 58.93 dB, 57.34 dB 10-bit, SFDR 69.4 dB, against 58.80, 57.16 and 70.7 dB for the same cells at trtol 1 in 4172 s; 3 of the first 62 words moved by 4 or 5 codes |
 | wakeup at ss_cold | 802 s | 1.868 us, which holds the 20 ns of the delay, against 1.848 us in 1260 s |
 | adc_dc at ss_cold and ff_hot | 663 s and 633 s | the post found no word for the last level, because the word came 20 ns late; the stop moved 30 ns later |
 
