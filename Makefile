@@ -57,10 +57,16 @@ signoff: rtl netlists layout
 	signoff run signoff/brolift.toml
 	signoff run signoff/mdac1.toml
 
-# DATASHEET CURVE OF A SIGN-OFF RUN
-.PHONY: dc-plot
+# DATASHEET CURVES OF A SIGN-OFF RUN
+SIGNOFF_SPEC = build/signoff/brolift/spec
+
+.PHONY: dc-plot settling-plot
 dc-plot:
-	python3 scripts/plot_dc.py build/signoff/brolift/spec/adc_dc doc/plots/adc_dc_error.png
+	python3 scripts/plot_dc.py $(SIGNOFF_SPEC)/adc_dc doc/plots/adc_dc_error.png
+
+settling-plot:
+	python3 scripts/plot_settling.py tt=$(SIGNOFF_SPEC)/stage1/tt ss_cold=$(SIGNOFF_SPEC)/stage1/ss_cold \
+	  ff_hot=$(SIGNOFF_SPEC)/stage1/ff_hot doc/plots/stage1_settling.png
 
 # MISMATCH AT TT, 30 SAMPLES
 # Each bench's failures are kept, so the record lists them too.

@@ -36,26 +36,28 @@ sine on transistors at tt.
 
 ## Results
 
-Every figure below comes from ngspice. Run D is `.ci/run` on a clean clone of commit 566b46f with an
-empty HOME, which ran `signoff run signoff/brolift.toml` at tt, ss_cold and ff_hot and then
-`signoff run signoff/mdac1.toml`; the table is brolift's spec/table.md. Signoff labels every row of
-brolift "on the schematic", because most blocks are schematic netlists; the Status column below says
-"with stage 1 extracted" for the rows whose testbenches hold brolift_mdac1, which both configurations
-simulate as its capacitance extraction (stage1, adc_dc, adc_sine, wakeup, powerdown, s1_cm and s1_match).
-The loop, noise, sampler, stress and comparator testbenches build their parts from schematic cells.
+Every figure below comes from ngspice, Icarus or the OpenROAD flow. Run F is `.ci/run` on a clean clone
+of commit 695db43 with an empty HOME, which ran `make test` (231 passed) and `signoff run` on both
+configurations; the table is brolift's spec/table.md with its Status column made more precise. Signoff
+labels every row of brolift "on the schematic", because most blocks are schematic netlists. The rows
+whose testbenches hold brolift_mdac1 (stage1, adc_dc, adc_sine, wakeup, powerdown, s1_cm, s1_match and
+cal_drive) simulate it as its capacitance extraction. The model rows run the real-number pipeline model
+built from block simulations at the same corner and mismatch sample, with the extracted stage 1 and the
+rest on the schematic, and without the sampling network's harmonics (see signoff/pending). The loop,
+noise, sampler, stress and comparator testbenches build their parts from schematic cells.
 
-Run D ended SIGNOFF FAIL for brolift. The wake-up testbench at ss_cold ran into signoff's 30-minute
-time-out on a machine loaded with other runs, so the wake-up row has no value there. Every other row
-that failed stands on signoff/pending. The wake-up testbench now has 60 minutes (commit 4a5f09a), and a
-separate `signoff sim signoff/brolift.toml wakeup --corner ss_cold` on that commit took 21 CPU-minutes
-and gave 1.848 us. The 12-bit word gave SFDR 69.8 dB in the sine run. mdac1 judged residue settling on
-the extracted block alone (24.8, 29.7 and 26.1 ns at tt, ss_cold and ff_hot), its DRC, LVS and
-extraction passed, and the planted layout fault was caught: mdac1 ended SIGNOFF PASS.
+Run F ended SIGNOFF OPEN for brolift: 44 of its 49 rows were met, every row missed stands on
+signoff/pending, and the three planted faults (a reversed step in the decode cell, the sign of the LMS
+update, a three-unit step group in the drawing) were caught. mdac1 ended SIGNOFF PASS: DRC in KLayout and
+Magic, LVS, extraction, residue settling on the extracted block alone (24.8, 30.0 and 26.1 ns at tt,
+ss_cold and ff_hot) and the planted layout fault. The transistor sine at tt gave 58.998 dB for the
+12-bit word, 57.28 dB for the 10-bit code and an SFDR of 68.5 dB. The engine's own run through stage 1
+gave eight pairs within 0.68% of the model's prediction and every residue within 1.29 mV.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
-| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 29.69 ns (ss_cold) | 24.842 to 29.69 | met with stage 1 extracted |
-| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7557 V/V (tt) | 3.7094 to 3.7557 | met with stage 1 extracted |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 29.989 ns (ss_cold) | 24.84 to 29.989 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7556 V/V (tt) | 3.7094 to 3.7556 | met with stage 1 extracted |
 | Stage 1 amplifier, differential loop phase margin | at least 55 deg | 98.005 deg (tt) | 98.005 to 108.3 | met on the schematic |
 | Stage 1 amplifier, common-mode loop phase margin | at least 55 deg | 94.701 deg (tt) | 94.701 to 101.13 | met on the schematic |
 | Stage 2 amplifier, differential loop phase margin | at least 55 deg | 66.429 deg (ff_hot) | 66.429 to 76.749 | met on the schematic |
@@ -71,59 +73,49 @@ extraction passed, and the planted layout fault was caught: mdac1 ended SIGNOFF 
 | Stage 7 amplifier, differential loop phase margin | at least 55 deg | 70.105 deg (ff_hot) | 70.105 to 76.549 | met on the schematic |
 | Stage 7 amplifier, common-mode loop phase margin | at least 55 deg | 106.2 deg (ss_cold) | 106.2 to 113.72 | met on the schematic |
 | Beta-multiplier reference within 5% of its final current, worst of supply ramps and power-down release | at most 2 us | 0.17231 us (ff_hot) | 0.058199 to 0.17231 | met on the schematic |
-| Power-down release to the first valid code | at most 2 us | 1.848 us (tt, ff_hot; ss_cold from a separate run) | 1.848 to 1.848 | no value at ss_cold in run D (time-out), met with stage 1 extracted at tt and ff_hot and in the separate ss_cold run |
-| Analog supply current in power-down at 125 C | at most 10 uA | 2.2869 uA (ff_hot temp=125) | 0.084705 to 2.2869 | met with stage 1 extracted |
-| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 2.1751 LSB (ff_hot) | 1.0026 to 2.1751 | met with stage 1 extracted |
-| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.843 dB (tt) | 58.843 to 58.843 | met with stage 1 extracted |
-| Active analog power at 10 MS/s | at most 11 mW | 2.1527 mW (tt) | 2.1527 to 2.1527 | met with stage 1 extracted |
-| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB |  |  | not measured |
-| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % |  |  | not measured |
-| Failures of the self-checking calibration-engine bench | at most 0 count |  |  | not measured |
+| Power-down release to the first valid code | at most 2 us | 1.8483 us (tt) | 1.8483 to 1.8483 | met with stage 1 extracted |
+| Analog supply current in power-down at 125 C | at most 10 uA | 2.2915 uA (ff_hot temp=125) | 0.08716 to 2.2915 | met with stage 1 extracted |
+| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 2.1751 LSB (ff_hot) | 0.87531 to 2.1751 | met with stage 1 extracted |
+| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.998 dB (tt) | 58.998 to 58.998 | met with stage 1 extracted |
+| Active analog power at 10 MS/s | at most 11 mW | 2.1548 mW (tt) | 2.1548 to 2.1548 | met with stage 1 extracted |
+| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 56.854 dB (ff_hot sample 3) | 56.854 to 59.721 | met on the model, built from stage 1 extracted and the rest schematic |
+| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | 0.53055 % (ff_hot) | 0.31512 to 0.53055 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Failures of the self-checking calibration-engine bench | at most 0 count | 0 count (tt) | 0 to 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 count | 0 count (tt) | 0 to 0 | met |
-| Setup slack, slow corner, 5% derate | at least 0 ns |  |  | not measured |
-| Hold slack, slow corner, 5% derate | at least 0 ns |  |  | not measured |
-| Setup slack, fast corner, 5% derate | at least 0 ns |  |  | not measured |
-| Hold slack, fast corner, 5% derate | at least 0 ns |  |  | not measured |
-| Routing and antenna violations after detailed routing | at most 0 count |  |  | not measured |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 5.9262 ns (tt) | 5.9262 to 5.9262 | met |
+| Hold slack, slow corner, 5% derate | at least 0 ns | 0.773 ns (tt) | 0.773 to 0.773 | met |
+| Setup slack, fast corner, 5% derate | at least 0 ns | 8.8563 ns (tt) | 8.8563 to 8.8563 | met |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.1949 ns (tt) | 0.1949 to 0.1949 | met |
+| Routing and antenna violations after detailed routing | at most 0 count | 0 count (tt) | 0 to 0 | met |
 | Input-referred noise, rms (.noise estimate) | at most 200 uV | 174.6 uV (tt) | 174.6 to 174.6 | met on the schematic (stretch) |
 | Sampling-network SFDR at 4.9 MHz | at least 66 dB | 80.914 dB (tt) | 80.914 to 88.532 | met on the schematic (stretch) |
-| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.744 LSB (ss_cold) | 31.744 to 31.994 | met with stage 1 extracted |
-| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.70503 V (tt) | 0.69601 to 0.70503 | met with stage 1 extracted |
+| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.745 LSB (ss_cold) | 31.745 to 31.987 | met with stage 1 extracted |
+| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.70492 V (tt) | 0.69606 to 0.70492 | met with stage 1 extracted |
 | Over-range points at +-1.0 and +-1.05 FS whose word is not clipped with OVR set | at most 0 count | 0 count (tt) | 0 to 0 | met with stage 1 extracted |
 | Largest voltage between two terminals of a stage-1 bootstrap device with a terminal on the boosted gate, the top or bottom plate of CB, the control node of XMtop or gate_x, which covers every switch leg, input at +1.05 FS | at most 1.98 V | 2.027 V (ff_hot) | 1.8707 to 2.027 | missed on the schematic |
-| Smallest margin of a stage-1 threshold inside its 100 mV of redundancy about the nominal, with mismatch | at least 0 mV | 81 mV (tt sample 1) | 81 to 93 | met on the schematic |
-| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.929 LSB (tt sample 4) | 31.929 to 32.04 | met with stage 1 extracted |
-| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7736 V/V (tt sample 1) | 3.7336 to 3.7736 | met with stage 1 extracted |
-| Stage-1 comparator offset with its ladder tap, one sigma (30 mV at 3 sigma in the model) | at most 10 mV | 4.6599 mV (tt, sigma of 8 samples) | 4.6599 to 4.6599 | met on the schematic |
-| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 56.962 dB (tt) | 56.962 to 56.962 | met with stage 1 extracted |
-| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 40.361 mV (ff_hot vincm=0.95) | 5.1181 to 40.361 | missed with stage 1 extracted |
-| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.293 mV (ss_cold vincm=0.95) | 77.293 to 99.568 | met with stage 1 extracted |
-| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 164 mV (ss_cold vincm=0.85) | 164 to 199.9 | met with stage 1 extracted |
+| Smallest margin of a stage-1 threshold inside its 100 mV of redundancy about the nominal, with mismatch | at least 0 mV | 85 mV (tt sample 8) | 85 to 93 | met on the schematic |
+| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.934 LSB (tt sample 4) | 31.934 to 32.017 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7734 V/V (tt sample 1) | 3.7337 to 3.7734 | met with stage 1 extracted |
+| Stage-1 comparator offset with its ladder tap, one sigma (30 mV at 3 sigma in the model) | at most 10 mV | 5.4248 mV (tt, sigma of 8 samples) | 5.4248 to 5.4248 | met on the schematic |
+| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 57.282 dB (tt) | 57.282 to 57.282 | met with stage 1 extracted |
+| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 40.371 mV (ff_hot vincm=0.95) | 5.1617 to 40.371 | missed with stage 1 extracted |
+| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.148 mV (ss_cold vincm=0.95) | 77.148 to 99.423 | met with stage 1 extracted |
+| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 163.9 mV (ss_cold vincm=0.85) | 163.9 to 199.9 | met with stage 1 extracted |
+| SNDR of the 10-bit code after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 55.208 dB (ff_hot sample 3) | 55.208 to 57.145 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Calibration step on the capacitors that the model's block simulations measure, input-referred (nominal 32) | at least 31, at most 33 LSB | 32.184 LSB (ff_hot) | 32.122 to 32.184 | met on the model, built from stage 1 extracted and the rest schematic |
+| Clocks from the calibration start to the end of cal_busy (model) | at most 8200 clocks | 8200 clocks (tt) | 8200 to 8200 | met on the model, built from stage 1 extracted and the rest schematic |
+| Largest error of the calibrated stage-1 correction over the residue range, in percent of the ideal (model) | at most 0.5 % | 0.62067 % (ff_hot) | 0.28178 to 0.62067 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Stage-1 residue difference of each calibration pair that the engine drives, against the model's prediction | at most 2 % | 0.6761 % (tt) | 0.6761 to 0.6761 | met with stage 1 extracted, against the model |
+| Stage-1 residue of each calibration conversion that the engine drives, against the model's prediction | at most 10 mV | 1.286 mV (tt) | 1.286 to 1.286 | met with stage 1 extracted, against the model |
 
-Run D took 314 CPU-minutes in all (user plus system time of GNU time around `.ci/run`) and 80 minutes of
-wall time on 8 cores, against 282 and 67 for run C on the schematic MDAC (commit ba314e5). Both are over
-the 170 CPU-minutes that CI needs to land on a 2-core machine within its 120 minutes. The table splits
-run C by bench, from the file times of its run folders. Each ngspice run is one thread, so its wall time
-stands for its CPU time, a little high because the cores were shared.
-
-| Bench | Runs in CI | CPU-minutes in run C |
-|---|---|---|
-| wakeup | tt, ss_cold, ff_hot | 66 |
-| adc_dc | tt, ss_cold, ff_hot | 55 |
-| adc_sine | tt | 53 |
-| sampler | tt, ss_cold, ff_hot | 31 |
-| stage1 | three corners, again for the planted fault and again in the mdac1 configuration | 11, with about 10 and 10 more |
-| s1_cm | three corners at two input common modes | 19 |
-| s1_match | 8 samples at tt | 13 |
-| loops | three corners | 9 |
-| powerdown | three corners at 125 C | 8 |
-| s1_comparators | 8 samples at tt | 6.5 |
-| stress, bias and noise | seven runs | 4 |
-| `make test` | | about 3 |
-
-Device bypass, a looser reltol and a converter deck without the logic's XSPICE devices each saved a
-quarter to a half of a deck's time, but each moved a figure by more than its numerical scatter, as the
-failure note on CI CPU time and the solver options records. The budget stays on the pending list.
+Run F took 465 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 95 minutes of wall
+time on 8 cores with nothing else running, against the 190 CPU-minutes that CI may use with the model
+and the flow. The flow took 49 CPU-minutes on one thread and set the wall time, because it started about
+35 minutes into the run. The model testbenches took about 3 CPU-minutes a run, 27 runs in all, the
+model_gain testbench about 4 at each corner and the engine's stage-1 run 8.6. The staircase, sine and
+power-down testbenches now keep ngspice's trtol at 7 (the sine at tt took 35 CPU-minutes in a run beside
+others, against 70 at trtol 1 in the same conditions), while the wake-up testbench cannot. The budget stays
+on the pending list.
 
 ## Pins
 
@@ -173,10 +165,11 @@ make signoff
 ```
 
 `make layout` draws the stage-1 MDAC into build/layout/brolift_mdac1.gds, which both configurations
-check and extract; `make signoff` draws it first. `make sine` converts the 4.9 MHz sine on transistors at tt and writes its spectrum to
-doc/plots/adc_sine_spectrum.png. `make dc-plot`, after `make signoff`, draws the staircase error of each
-corner. doc/plots/adc_dc_error.png is that curve from an earlier sign-off run, before the staircase moved
-its levels to the thresholds.
+check and extract; `make signoff` draws it first. `make sine` converts the 4.9 MHz sine on transistors
+at tt and writes its spectrum to doc/plots/adc_sine_spectrum.png. After `make signoff`, `make dc-plot`
+and `make settling-plot` draw the staircase error and the stage-1 settling of each corner, and
+`python3 scripts/datasheet_table.py build/signoff/brolift/spec/values.csv` writes the results table of
+doc/datasheet.md. The plots and the table in doc/ come from run F.
 
 Longer runs outside CI, whose results are recorded in doc/:
 
