@@ -112,8 +112,8 @@ model-linearity:
 	$(MODEL_RUN) model/params/tt.txt --out build/model/linearity --linearity doc/plots/model_linearity.png
 
 model-convergence:
-	$(MODEL_RUN) model/params/tt.txt --out build/model/convergence --gain-offset-pct 5 --trace doc/model_convergence.csv
-	python3 scripts/plot_convergence.py doc/model_convergence.csv doc/plots/model_convergence.png
+	$(MODEL_RUN) model/params/tt.txt --out build/model/convergence --gain-offset-pct 5 --trace build/model/convergence.csv
+	python3 scripts/plot_convergence.py build/model/convergence.csv doc/plots/model_convergence.png
 
 model-plots: model-record model-linearity model-convergence
 
