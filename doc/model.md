@@ -13,6 +13,7 @@ sample.
 | model/brolift_model_tb.sv | module brolift_model_tb: calibration, sine or ramp record, gain mode |
 | scripts/model_run.py | compiles and runs the bench with Icarus and computes the figures |
 | tests/cases/model_params_tt.txt | typical parameters written by hand |
+| model/params/tt.txt, ss_cold.txt, ff_hot.txt | parameters from the block simulations at each corner, sampling network included (`make model-params`, doc/model_parameters.md) |
 
 ## Equations
 
