@@ -102,3 +102,5 @@ def test_garbled_logs_fail():
         cal_drive.read_residues("no residues here\n")
     with pytest.raises(cal_drive.DriveError):
         cal_drive.read_residues("residue 3 zero\n")
+    with pytest.raises(cal_drive.DriveError):
+        cal_drive.read_residues("residue 3 0.1\nresidue 4 1e+30\n")

@@ -13,6 +13,7 @@ DECK = ROOT / "benches" / "cal_drive" / "cal_drive.sp"
 PREDICT = ROOT / "benches" / "cal_drive" / "predict.sv"
 PERIOD_NS = 100.0
 PAIRS_EXPECTED = 8
+UNFOUND = 1e29  # the deck's value for a measure that found nothing
 
 
 class DriveError(Exception):
@@ -36,6 +37,8 @@ def read_residues(text):
             raise DriveError(f"unreadable residue line {line!r}") from None
         if index in residues:
             raise DriveError(f"conversion {index} read twice")
+        if not abs(value) < UNFOUND:
+            raise DriveError(f"conversion {index}: the residue measure found nothing")
         residues[index] = value
     if not residues:
         raise DriveError("no residue in the log")

@@ -91,6 +91,7 @@ let vres = v(resp) - v(resn)
 let k = 0
 while k lt 21
   let tread = k * 100n + 97.5n
+  let res = 1e30
   meas tran res find vres at=$&tread
   echo "residue $&k $&res"
   let k = k + 1
