@@ -124,7 +124,7 @@ on the pending list.
 | VINP, VINN | in | analog input, 1.6 Vpp differential, common mode 0.85 to 0.95 V |
 | VREFP, VREFN, VCM | in | 1.3 V, 0.5 V and 0.9 V references from the system, decoupled inside the macro |
 | PHI1, PHI2 | in | non-overlapping 10 MHz clock phases; the logic runs on PHI1 |
-| PD | in | power-down, active high; the logic keeps its coefficients |
+| PD | in | power-down, active high; swings from VSSA to VDDA and is driven from the VDDA domain (through a level shifter where the controller drives it from its core supply); the logic keeps its coefficients |
 | RST_N | in | asynchronous reset of the logic, coefficients back to their start values |
 | CAL_START | in | a rising edge starts a foreground calibration |
 | VDDA, VSSA | supply | 1.62 to 1.98 V analog supply |

@@ -14,7 +14,7 @@ in power. The output is a 12-bit word whose upper ten bits are the 10-bit code.
 | VINP, VINN | in | analog input, 1.6 Vpp differential, common mode 0.85 to 0.95 V |
 | VREFP, VREFN, VCM | in | 1.3 V, 0.5 V and 0.9 V from the system, decoupled inside the macro |
 | PHI1, PHI2 | in | non-overlapping 10 MHz phases, 1.5 ns gaps, 0.5 ns edges; the logic runs on PHI1 |
-| PD | in | power-down, active high, asynchronous |
+| PD | in | power-down, active high, asynchronous; swings from VSSA to VDDA and is driven from the VDDA domain (through a level shifter where the controller drives it from its core supply) |
 | RST_N | in | asynchronous reset of the logic, coefficients to their start values |
 | CAL_START | in | a rising edge starts a foreground calibration |
 | VDDA, VSSA | supply | 1.62 to 1.98 V |
@@ -61,7 +61,10 @@ its first calibration. Calibrate after power-up and whenever the supply or the t
 
 The analog supply draws 1.20 mA at tt, 2.15 mW at 1.8 V, while converting the 4.9 MHz sine (adc_sine in
 run F, stage 1 extracted). In power-down it draws 2.29 uA at ff_hot and 125 C, the worst corner
-(powerdown in run F). The logic runs from the core supply of the microcontroller and is not included.
+(powerdown in run F), with PD driven to VDDA. PD drives the gates of PMOS power-down headers on VDDA
+directly, so a PD high level below VDDA leaves those headers partly on, and the power-down current then
+fails its 10 uA limit at 125 C. The logic runs from the core supply of the microcontroller and is not
+included.
 
 ## Results over corners
 
