@@ -102,11 +102,14 @@ def deck():
     for k, conversion in enumerate(CONVERSIONS):
         t = starts[k - 1] + 52.0 if k else 0.0
         vd = conversion.get("vd", 0.0)
-        inp.append((t, number(VCM + vd / 2)))
-        inn.append((t, number(VCM - vd / 2)))
+        inp.append((t, number(vd / 2)))
+        inn.append((t, number(-vd / 2)))
     out += ["* INPUT",
-            f"Vinp inp_s 0 {pwl(levels(inp[1:], inp[0][1]))}",
-            f"Vinn inn_s 0 {pwl(levels(inn[1:], inn[0][1]))}",
+            "* Both halves of the differential level ride on the input common mode (0.85 to 0.95 V)",
+            f".param vincm = {VCM}",
+            "Vincm incm 0 {vincm}",
+            f"Vinp inp_s incm {pwl(levels(inp[1:], inp[0][1]))}",
+            f"Vinn inn_s incm {pwl(levels(inn[1:], inn[0][1]))}",
             "Rinp inp_s vinp 25", "Rinn inn_s vinn 25", ""]
 
     phi1, phi2 = clock_points(starts, p2_rise, p2_fall)

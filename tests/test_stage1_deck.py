@@ -17,7 +17,7 @@ def generate(tmp_path):
 
 
 def pwl(text, name):
-    body = re.search(rf"^{name} \S+ 0 PWL\((.*?)\)", text, re.M).group(1).split()
+    body = re.search(rf"^{name} \S+ \S+ PWL\((.*?)\)", text, re.M).group(1).split()
     return [(float(body[i].rstrip("n")), body[i + 1]) for i in range(0, len(body), 2)]
 
 
@@ -67,7 +67,7 @@ def test_search_steps_halve_after_each_decision(tmp_path):
 
 def test_no_source_segment_is_shorter_than_an_edge(tmp_path):
     text = generate(tmp_path)
-    names = re.findall(r"^(V\S+) \S+ 0 PWL\(", text, re.M)
+    names = re.findall(r"^(V\S+) \S+ \S+ PWL\(", text, re.M)
     assert {"Vphi1", "Vphi2", "Vinp", "Vstep", "Vcal"} <= set(names)
     for name in names:
         times = [t for t, _ in pwl(text, name)]
