@@ -215,16 +215,18 @@ Cs1wxp s1xp 0 30f $ wire
 Cs1wxn s1xn 0 30f $ wire
 Cs1wsum s1vsum 0 10f $ wire
 * In the circuit the summing nodes and the CMFB control keep their p2 levels by charge, which
-* .op cannot see. Two DC servos stand in for that charge, through 10 Mohm: CF moves the summing
-* nodes by beta times the output common-mode error, and the reference loop of the amplifier
-* sets the control where the output common mode is VCM, so the second servo integrates that
-* error onto the control.
+* .op cannot see. Two DC servos stand in for that charge. CF moves the summing nodes by beta
+* times the output common-mode error, through 10 Mohm. The reference loop of the amplifier sets
+* the control where the output common mode is VCM, and the second servo, a gain of 100 about
+* 0.5 V under VDDA, holds it there through a 1e9 H inductor. With the tail the output common mode
+* is a high-impedance node, and a resistive servo lost to the leakage of the control node at
+* 125 C (0.40 V at ff_hot).
 * They belong to the testbench only. Their corners lie below 100 kHz, far under crossover.
 Es1srv s1srv 0 value={v(s1vsum) + 0.17 * ((v(s1yp) + v(s1yn)) / 2 - v(s1vcm))}
-Es1csv s1csv 0 value={v(s1ctl) + 0.01 * ((v(s1yp) + v(s1yn)) / 2 - v(s1vcm))}
+Es1csv s1csv 0 value={v(vdda) - 0.5 + 100 * ((v(s1yp) + v(s1yn)) / 2 - v(s1vcm))}
 Rs1dcp s1sp s1srv 10Meg
 Rs1dcn s1sn s1srv 10Meg
-Rs1ctl s1ctl s1csv 10Meg
+Ls1ctl s1ctl s1csv 1e9
 * Stage-2 sampling network, 250 fF a side, and its comparator gates
 XMs1lpn s1xp s1p2 s1lp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs1lpp s1xp s1p2b s1lp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -249,6 +251,10 @@ set num_threads=1
 op
 let s1ocm = (v(s1yp) + v(s1yn)) / 2
 echo "s1 output common mode $&s1ocm"
+if abs(s1ocm - v(s1vcm)) > 0.05
+  echo "loops: stage 1 output common mode $&s1ocm V, no figures"
+  quit 1
+end
 
 * STAGE 1 LOOPS
 * Tian's method, each mode in a voltage-injection and a current-injection run, with

@@ -1,11 +1,21 @@
 .subckt brolift_s1_ota inp inn outp outn senp senn vcm vsum vctl vref p1 p2 preset pd ib vdda vssa
 
-* INPUT PAIR AND NMOS CASCODES
-* There is no tail source. The pair mirrors XMbias, whose gate node vsum also holds the summing nodes
-* while they sample. Their common mode is then fixed by charge, so the stack keeps the
-* headroom of one device for the output swing at 1.62 V.
-XM1 xn inp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ six units of XMbias at 10 IB, moderate inversion at 125 C
-XM2 xp inn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ matched to XM1
+* INPUT PAIR, TAIL AND NMOS CASCODES
+* The tail fixes the pair current. The summing nodes are the pair's gates, and in p2 their
+* common mode is held by charge, so the input common mode moves it by about 37 mV either way.
+* The tail's headroom is the threshold step between the regular-Vt reference XMbias and the
+* low-Vt pair, 45 to 140 mV over the corners and the input common mode.
+XM1 xn inp xs vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ about 20 IB from the tail, moderate inversion at 125 C
+XM2 xp inn xs vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ matched to XM1
+* The tail is netlisted as the eight units of its layout, for the kit's binned models.
+XMt1 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit, eight make 140 um, 47 units of XMbias for 40 to 50 IB at its low Vds
+XMt2 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit
+XMt3 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit
+XMt4 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit
+XMt5 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit
+XMt6 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit
+XMt7 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit
+XMt8 xs vsum vssa vssa sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 ad=2.54 as=2.54 pd=18.08 ps=18.08 $ tail unit
 XM3 outn ib xn vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=5.22 as=5.22 pd=38.9 ps=38.9 $ short, sets roughly half of the output resistance
 XM4 outp ib xp vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 ad=5.22 as=5.22 pd=38.9 ps=38.9 $ matched to XM3
 
@@ -19,22 +29,22 @@ XRshb cmx outn vssa sky130_fd_pr__res_high_po w=0.35 l=203 $ matched to XRsha
 * PMOS CASCODES AND LOADS
 XM5 outn vbp yn vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ wide, Vsd near 0.15 V at the top of the swing
 XM6 outp vbp yp vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ matched to XM5
-XM7 yn vctl vh vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ load, five units of XMref, wide for moderate inversion at 125 C
+XM7 yn vctl vh vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ load, ten units of XMref, wide for moderate inversion at 125 C
 XM8 yp vctl vh vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ matched to XM7
 
 * BIAS
-* IB times XRn puts the drain of XMbias where XM1 has its drain, because the 0.15 um devices
-* change their current strongly with Vds. The sink current times XRp sets the drain of XM7 the same way.
-* Both drops rise with temperature like Vdsat. XMref is a plain diode, because a low-Vt PMOS
-* at 125 C has too little Vsg to stack a cascode on it, so it only gives the reference loop
-* its start value.
-XRn ib vsum vssa sky130_fd_pr__res_high_po w=0.69 l=57 $ 27 kohm, 0.24 V at IB
+* XMbias takes IB and its gate vsum is the summing-node reference. XRn and XMbc hold its drain
+* near the pair's drains, because the 0.15 um devices change their current strongly with Vds.
+* The sink current times XRp sets the drain of XM7 the same way. Both drops rise with
+* temperature like Vdsat. XMref is a plain diode, because a low-Vt PMOS at 125 C has too little
+* Vsg to stack a cascode on it, so it only gives the reference loop its start value.
+XRn ib vsum vssa sky130_fd_pr__res_high_po w=0.69 l=45 $ 21 kohm, 0.19 V at IB
 XMbc vsum ib xb vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ copy of XM3 at its current density
-XMbias xb vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ XM1 over 10, takes IB, its gate is the summing-node reference
-XMsinkr sr vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the load replica
+XMbias xb vsum vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regular Vt, twice the pair's current density, sets the tail's headroom
+XMsinkr sr vsum vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2 to 3 IB into the load replica
 XMsinkrc vrd ib sr vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
-XMref vrd vrd vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM7 over 5, its gate is the start value of the CMFB reference
-XMsinkp sp2 vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 IB into the PMOS cascode bias, which the output kicks
+XMref vrd vrd vhr vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ XM7 over 10 at about twice its current density, its gate is the start value of the CMFB reference
+XMsinkp sp2 vsum vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2 to 3 IB into the PMOS cascode bias, which the output kicks
 XMsinkpc vbp ib sp2 vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
 XRp vpb vbp vssa sky130_fd_pr__res_high_po w=0.69 l=28 $ 13.5 kohm, 0.24 V at 2 IB
 XMpb vpb vpb vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM5 over 5, so vbp sits one drop below a copy of its Vsg
@@ -42,7 +52,7 @@ XCsum vsum vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds vsum 
 
 * REFERENCE LOOP
 * The replica diode misses the load current by tens of percent, because its Vsd is its Vsg and
-* the input common mode moves the current of the tail-less pair. A slow amplifier therefore moves
+* the loads' own Vsd moves with the corner. A slow amplifier therefore moves
 * the CMFB reference until the output common mode is VCM where stage 2 samples. Chs tracks the
 * middle of the output resistor in the sharing phase and holds its last value, and in the next
 * charge phase the amplifier integrates that value against VCM onto Cref and the load gates, which
@@ -62,7 +72,8 @@ XMea1 ea1 ein et vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.5
 XMea2 vref vcm et vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMea1
 XMep1 ea1 ea1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ mirror diode, wide and on VDDA so the output reaches 0.12 V under VDDA at ff_hot, long for a high output resistance
 XMep2 vref ea1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6 $ matched to XMep1
-XMet et vsum vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ IB/2.5 from vsum, off in PD, sets the integration step
+XMet1 etm vsum vssa vssa sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ IB/4 from vsum with XMet2, off in PD, sets the integration step
+XMet2 et vsum etm vssa sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ stacked on XMet1, so the step offset is that of a device three times the area
 XCref vref vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, holds the reference while the load gates are away in p2
 XMst1 vref preset vrd vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start value in PRESET
 XMst2 vref presetb vrd vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start value in PRESET
@@ -122,10 +133,10 @@ XMe1p vctl chgb vref vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 * cut their supply in PD. The replicas get their own header, because in PD their gates and drains
 * are pulled to VDDA and would feed the load supply through their channels. Both headers have
 * L = 0.25 um, where the off current at 125 C is several thousand times lower than at 0.15 um.
-* Their widths follow the 20 IB and 4 IB they carry, so both drop the same 10 mV.
+* The load header drops 7 to 8 mV at tt and ff_hot with the loads at the tail's current.
 * Both are netlisted as the 30 um fingers of their layout, ten and two, because the kit's
 * binned models have no bin for a single 300 um finger.
-XMhd1 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger, ten make 300 um for a 10 mV drop at 190 uA
+XMhd1 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger, ten make 300 um
 XMhd2 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
 XMhd3 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger
 XMhd4 vh pd vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=4.35 as=4.35 pd=30.2 ps=30.2 $ load header finger

@@ -313,3 +313,55 @@ errors of 0.006 to 0.33% and 10-bit SNDR of 56.1 to 57.5 dB over that window; ev
 ending at exactly the start or the finished coefficients, with cal, cal_busy and VALID low within 0.5 ns;
 cal_start held through wake-up and ignored in PD; the charge equation, kT/C of the summing node (106 uV),
 the back-end stage equations, flash and digit weights of the model against the circuit.
+
+Review of the stage-1 tail
+--------------------------
+
+The tail under the stage-1 pair changed the amplifier's architecture, so one reviewer with no part in it
+read the requirements, the plan and the change, and worked cases with 22 stage-1 transients of its own on
+the extracted and schematic blocks, small loop and DC decks, and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Tail-less pair: a 0.95 V input common mode cut its gm, 53.9 ns settling at ss, 1.62 V, 125 C
+     - High
+     - Regular-Vt tail (failure note on stage-1 settling with a high input common mode)
+     - stage1, 0.85 and 0.95 V, every corner and ss, 1.62 V, 125 C
+   * - The loads' start value was not rescaled for the tail, so after PRESET the output common mode
+       started 204 to 258 mV low at ss_cold and still read 31.0 to 35.5 mV there from the fifth
+       conversion (s1_cm, extracted, with XMref at 20 um)
+     - Medium
+     - XMref is halved to 10 um, which puts the replica at about twice the loads' current density and
+       starts the loop 136 to 184 mV low at ss_cold and 32 to 94 mV high at ff_hot. From the fifth
+       conversion the error is 14.5 to 16.0 mV at ff_hot and 23.4 to 26.8 mV at ss_cold, which stays
+       on the pending list
+     - s1_cm at every corner
+   * - The reference loop's integration current came from one 1.2/0.15 um regular-Vt device with a
+       17.2 mV Vt sigma. With its gate shifted by 3 sigma at ss_cold and 0.85 V the loop rang between
+       +122 and -79 mV or crawled from -179 mV, where the old 2.4 um low-Vt device gave at most 70 mV
+     - Medium
+     - Two stacked 2.4/0.15 um devices carry the same IB/3, with four times the area
+     - s1_cm at every corner, nominal only; no mismatch run holds the loop's offset
+   * - The loops testbench's resistive servo on the stage-1 CMFB control lost to the control node's
+       leakage at 125 C, so at ff_hot it measured the amplifier with its outputs at 0.40 V and an A0 of
+       24.2 dB
+     - Low
+     - The servo holds the control through a 1e9 H inductor, which the AC analysis does not see, and
+       the testbench fails when the stage-1 output common mode is more than 50 mV from VCM. At ff_hot it
+       now reads 0.902 V, 100.8 and 94.6 deg and 35.1 dB
+     - loops at every corner
+
+Cases that hold, from the same review: settling on the extracted block of 32.0 ns at ss_cold and 0.95 V,
+31.3 ns at ss, 1.62 V, 125 C and 0.95 V and 36.8 ns there with XMbias shifted by 3 sigma; gains of 3.59 to
+3.76; headroom at ss_cold and 0.95 V with the tail at 43 mV against a 55 mV Vdsat (triode, as stated), the
+pair at 153 mV and the PMOS loads and cascodes at 169 and 180 mV; at ff, 1.62 V, 125 C a calibration step of
+30.68 LSB on the schematic against 29.49 for the tail-less amplifier; summing-node switches of 976 ohm at
+ss_cold; vsum up 0.2 us before PRESET ends after a power-down release at ss_cold; power-down current of the
+stage-1 testbench 1.834 uA at ff, 1.98 V, 125 C against 1.846 uA before; stage-1 loop margins of 111.8 and
+101.7 deg at ss_cold.

@@ -580,11 +580,11 @@ def build_switch(layout):
 # rises on met2 to the channel just above its row, where each net runs on met3; met4 trunks join a
 # net's runs in different channels, and two met2 spines at the right edge take vssa and vdda to the
 # tap rails. build_ota fills OTA_PINS with (layer, x, y) of each pin, in the cell's own um.
-# Pins of the 69.0 x 121.77 um cell, from its lower-left corner:
-#   left edge x = 0, met3: vsum 28.02, senp 28.66, senn 29.30, outp 45.23, outn 45.87, vcm 53.78,
-#   inp 80.92, inn 81.56
-#   top edge y = 121.77: met4 p1 6, preset 11, p2 12, pd 21, vctl 32, ib 37, vref 38; met2 vssa 67.8,
-#   vdda 68.8
+# Pins of the 85.12 x 128.08 um cell, from its lower-left corner:
+#   left edge x = 0, met3: vsum 28.02, senp 28.66, senn 29.30, outp 45.87, outn 46.51, vcm 54.42,
+#   inp 85.31, inn 85.95
+#   top edge y = 128.08: met4 p1 6, preset 11, p2 12, pd 21, vctl 32, vref 40, ib 42; met2 vssa 83.92,
+#   vdda 84.92
 LAYERS.update(polyres=(66, 13), rpm=(86, 20))
 OTA_PINS = {}
 OTA_LEFT_PORTS = ["inp", "inn", "outp", "outn", "senp", "senn", "vsum", "vcm"]
@@ -630,12 +630,13 @@ def ota_rows():
 
     # bias sinks, error amplifier pair and NMOS logic
     bias = [("XMbc", "nfet", "lvt", 3.6, 0.15, 1, "vsum", "ib", "xb"),
-            ("XMbias", "nfet", "lvt", 6, 0.15, 2, "xb", "vsum", "vssa"),
-            ("XMsinkr", "nfet", "lvt", 12, 0.15, 4, "sr", "vsum", "vssa"),
+            ("XMbias", "nfet", "svt", 3, 0.15, 1, "xb", "vsum", "vssa"),
+            ("XMsinkr", "nfet", "svt", 6, 0.15, 2, "sr", "vsum", "vssa"),
             ("XMsinkrc", "nfet", "lvt", 7.2, 0.15, 2, "vrd", "ib", "sr"),
-            ("XMsinkp", "nfet", "lvt", 12, 0.15, 4, "sp2", "vsum", "vssa"),
+            ("XMsinkp", "nfet", "svt", 6, 0.15, 2, "sp2", "vsum", "vssa"),
             ("XMsinkpc", "nfet", "lvt", 7.2, 0.15, 2, "vbp", "ib", "sp2"),
-            ("XMet", "nfet", "lvt", 2.4, 0.15, 1, "et", "vsum", "vssa"),
+            ("XMet1", "nfet", "svt", 1.8, 0.15, 1, "etm", "vsum", "vssa"),
+            ("XMet2", "nfet", "svt", 1.8, 0.15, 1, "et", "vsum", "etm"),
             ("XMea1", "nfet", "lvt", 4, 3, 1, "ea1", "ein", "et"),
             ("XMea2", "nfet", "lvt", 4, 3, 1, "vref", "vcm", "et")]
     logic_n = [("XMi2", 0.5, "pdb", "pd", "vssa"), ("XMi4", 0.5, "presetb", "preset", "vssa"),
@@ -644,12 +645,13 @@ def ota_rows():
                ("XMs4", 1, "shrb_m", "presetb", "vssa"), ("XMs6", 0.5, "shr", "shrb", "vssa")]
     bias += [(name, "nfet", "svt", w, 0.25, 1, d, g, s) for name, w, d, g, s in logic_n]
 
-    # input pair between the halves of the cascodes
+    # input pair between the halves of its tail, and those between the halves of the cascodes
     pair = ota_units({"A": "XM1", "B": "XM2"}, "ABBAABBAABBA", "nfet", "lvt", 10, 0.15, 2,
-                     {"A": ("xn", "inp", "vssa"), "B": ("xp", "inn", "vssa")})
+                     {"A": ("xn", "inp", "xs"), "B": ("xp", "inn", "xs")})
+    tail = ota_units({"T": "XMt"}, "T" * 8, "nfet", "svt", 17.5, 0.15, 2, {"T": ("xs", "vsum", "vssa")})
     cascodes = ota_units({"A": "XM3", "B": "XM4"}, "ABBAABBA", "nfet", "lvt", 9, 0.15, 2,
                          {"A": ("outn", "ib", "xn"), "B": ("outp", "ib", "xp")})
-    input_row = cascodes[:4] + pair + cascodes[4:]
+    input_row = cascodes[:4] + tail[:4] + pair + tail[4:] + cascodes[4:]
 
     # loads and PMOS cascodes
     loads = ota_units({"A": "XM7", "B": "XM8"}, "ABBABAABAB", "pfet", "lvt", 20, 0.35, 2,
@@ -665,7 +667,7 @@ def ota_rows():
                 ("XMep2", "pfet", "lvt", 64, 2, 5, "vref", "ea1", "vdda")]
 
     # replicas, PMOS switches, logic and power-down pull-ups
-    replicas = [("XMref", "pfet", "lvt", 20, 0.35, 2, "vrd", "vrd", "vhr"),
+    replicas = [("XMref", "pfet", "lvt", 10, 0.35, 2, "vrd", "vrd", "vhr"),
                 ("XMpb", "pfet", "lvt", 20, 0.35, 2, "vpb", "vpb", "vhr")]
     top = []
     logic_p = [("XMi1", 1, "pdb", "pd", "vdda"), ("XMi3", 1, "presetb", "preset", "vdda"),
@@ -678,7 +680,7 @@ def ota_rows():
             ("XMpd2", "pfet", "svt", 1, 0.15, 1, "vrd", "pdb", "vdda"),
             ("XMpd6", "pfet", "svt", 0.42, 1, 1, "vref", "pdb", "vdda"),
             ("XMpd4", "pfet", "svt", 1, 0.15, 1, "vbp", "pdb", "vdda")]
-    return [bias[9:] + switches_n + bias[:6], top, input_row + bias[6:9], replicas + loads, headers]
+    return [bias[10:] + switches_n + bias[:6], top, input_row + bias[6:10], replicas + loads, headers]
 
 
 def ota_mosfet_row(cell, y0, devices):
@@ -850,7 +852,7 @@ def ota_draw_rows(cell, bases):
         x += max(size for size, _, _ in column) + 1.6
 
     # bias resistors beside them, turned upright
-    bias = [("ib", "vsum", 57, 4), ("vpb", "vbp", 28, 2)]
+    bias = [("ib", "vsum", 45, 4), ("vpb", "vbp", 28, 2)]
     found, box = ota_turned(cell, x, bases[0] + 0.6, lambda turned: ota_resistor_block(turned, 0, 0, 0.69, bias))
     rows.append({"terminals": terminals + found, "top": max(top, box.top), "right": box.right, "rail": None})
 

@@ -2,5 +2,5 @@
 localparam int ETA_FRACTION_BITS = 18;
 localparam int ETA1_BITS = 20;
 localparam int ETA3_BITS = 19;
-localparam logic signed [19:0] ETA1_START = 20'sd69793;  // 0.26623900
-localparam logic signed [18:0] ETA3_START = 19'sd22;  // 0.00008234
+localparam logic signed [19:0] ETA1_START = 20'sd70506;  // 0.26896000
+localparam logic signed [18:0] ETA3_START = 19'sd81;  // 0.00030824

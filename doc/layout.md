@@ -20,8 +20,8 @@ turned by 90 degrees so that its array side faces down, with its inputs over the
 | Cell | Size (um) | Contents |
 |---|---|---|
 | brolift_s1_array | 57.6 x 58.8 | 164 units and 60 dummies on a 3.7 um pitch, 14 bottom-plate buses below |
-| brolift_s1_switch | 140.1 x 79.7 | 14 stripes of devices with their track channels, bus lines below, rails and pins above |
-| brolift_s1_ota | 69.0 x 121.8 | the amplifier, its bias, CMFB and reference loop |
+| brolift_s1_switch | 141.1 x 79.7 | 14 stripes of devices with their track channels, bus lines below, rails and pins above |
+| brolift_s1_ota | 85.1 x 128.1 | the amplifier, its bias, CMFB and reference loop |
 
 ## Arrays
 
@@ -104,8 +104,8 @@ arrays.
 
 We checked the cell alone against its subcircuit with `signoff run CONFIG --only drawn`, on the cell that
 `python3 layout/mdac1.py GDS --cell brolift_s1_ota` writes. KLayout and Magic find no violation, and LVS
-matches 94 devices and 17 ports. The cell is 69.0 x 121.8 um (8,402 um2) with 1,238 fF of wiring, of which
-274 fF is the n-wells' junction between vdda and vssa. Each output node carries about 60 fF of it.
+matches 103 devices and 17 ports. The cell is 85.1 x 128.1 um (10,902 um2) with 1,360 fF of wiring, of which
+281 fF is the n-wells' junction between vdda and vssa. Each output node carries about 70 fF of it.
 
 ## Wiring between the cells
 
@@ -125,8 +125,8 @@ nothing either.
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
 | brolift_s1_array | clean | clean | 176 devices, 16 ports match | 3,389 | 460 |
-| brolift_s1_switch | clean | clean | 196 devices, 52 ports match | 11,160 | 1,668 |
-| brolift_s1_ota | clean | clean | 94 devices, 17 ports match | 8,402 | 1,238 |
+| brolift_s1_switch | clean | clean | 196 devices, 52 ports match | 11,242 | 1,673 |
+| brolift_s1_ota | clean | clean | 103 devices, 17 ports match | 10,902 | 1,360 |
 | brolift_mdac1 | clean | clean | 642 devices, 52 ports match | 40,629 | 3,848 |
 
 The wiring figure is the capacitance that Magic extracts besides the devices. In the block, sp and sn carry

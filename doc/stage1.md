@@ -14,7 +14,7 @@ array is the calibration DAC, and a group of four further units supplies the cal
 | brolift_s1_switch | summing-node switches, CF reset and the DAC drivers of both sides, each with its NAND and NOR |
 | brolift_s1_decode | tracking, reset and drive enables, decision select, level decode and the plate levels, a schematic cell that is not drawn |
 | brolift_mdac1 | the drawn block: both arrays, the switches and drivers and the amplifier |
-| brolift_s1_ota | tail-less telescopic cascode, its bias, the switched-capacitor CMFB and the loop that sets its reference |
+| brolift_s1_ota | telescopic cascode with a regular-Vt tail, its bias, the switched-capacitor CMFB and the loop that sets its reference |
 | brolift_s1_comparator | one comparator of the sub-ADC: two input capacitors with their switches, a StrongARM latch and an SR latch |
 | brolift_stage1 | the parent: two bootstraps, brolift_mdac1, brolift_s1_decode and six brolift_s1_comparator |
 
@@ -55,28 +55,34 @@ step (50 mV at the input, 32 LSB), and cal_down low does the opposite and raises
 
 ## Amplifier
 
-The pair has no tail source. Its gates are the summing nodes, which sample vsum, the gate of a diode that
-takes IB, so the pair mirrors that diode (10 IB a side). In p2 the summing-node common mode is held by charge.
-This saves the headroom of one device, so the stack closes at 1.62 V at both ends of temperature. The diode is
-a resistor-biased cascode stack (IB through 27 kohm), so its drain sits where the drain of the input device
-sits. This matters because the 0.15 um low-Vt devices change their current by more than two times between
-0.3 and 1 V of Vds.
+A regular-Vt tail sets the pair current, about 40 IB in all. The pair's gates are the summing nodes, which
+sample vsum in p1 and hold their common mode by charge in p2. The plates that sampled the input move in p2 to
+references centred on 0.9 V, so an input common mode of 0.85 or 0.95 V moves the summing nodes about 37 mV
+up or down, and the tail keeps the pair's gm through that. vsum is the gate of a regular-Vt diode that takes
+IB, while the pair is low-Vt, so the summing nodes sit one threshold step above the pair's Vgs and that step
+is the tail's headroom: 45 to 140 mV over the corners and the input common mode, least at ss_cold with
+0.95 V, where the tail is near the edge of saturation. The diode is a resistor-biased cascode stack (IB
+through 21 kohm), which holds its drain near the pair's drains, because the 0.15 um devices change their
+current by more than two times between 0.3 and 1 V of Vds. The summing-node switches are 8 um wide, because
+vsum reaches 0.78 V at ss_cold, where 4 um switches no longer settled the summing nodes within p1 (see the
+failure note on stage-1 settling with a high input common mode).
 
 | Device | Type | W/L (um) | Role |
 |---|---|---|---|
-| XM1, XM2 | nfet_01v8_lvt | 60/0.15 | input pair, 10 IB a side |
+| XM1, XM2 | nfet_01v8_lvt | 60/0.15 | input pair, about 20 IB a side |
+| XMt | nfet_01v8 | 140/0.15 | tail, gate at vsum |
 | XM3, XM4 | nfet_01v8_lvt | 36/0.15 | NMOS cascodes, gate at ib |
 | XM5, XM6 | pfet_01v8_lvt | 100/0.35 | PMOS cascodes |
 | XM7, XM8 | pfet_01v8_lvt | 100/0.35 | loads, gate at vctl |
-| XMbias, XMbc, XRn | | 6/0.15, 3.6/0.15, 27 kohm | IB diode stack, sets vsum and the NMOS cascode gate |
-| XMref | pfet_01v8_lvt | 20/0.35 | load replica at 2 IB, the start value of the CMFB reference |
+| XMbias, XMbc, XRn | nfet_01v8, nfet_01v8_lvt, res_high_po | 3/0.15, 3.6/0.15, 21 kohm | IB diode stack, sets vsum and the NMOS cascode gate |
+| XMref | pfet_01v8_lvt | 10/0.35 | load replica at 2 to 3 IB, the start value of the CMFB reference |
 | XMpb, XRp | pfet_01v8_lvt | 20/0.35, 13.5 kohm | PMOS cascode gate, one drop below a copy of its Vsg |
 | XRsha, XRshb | res_high_po | 0.35/203 each, 400 kohm in all | across the outputs, sets A0 near 38 dB, its middle cmx is the output common mode |
 | Cc, Cs | MIM | 80 fF, 40 fF | CMFB, Cs/Cc = 1/2 |
 | XChs | MIM | 0.2 pF | tracks cmx in the sharing phase and holds its last value |
 | XMea1, XMea2 | nfet_01v8_lvt | 4/3 | reference-loop amplifier pair, held cmx against VCM |
 | XMep1, XMep2 | pfet_01v8_lvt | 64/2 | its mirror on VDDA, wide so the output reaches within 0.12 V of VDDA at ff_hot |
-| XMet | nfet_01v8_lvt | 2.4/0.15 | its tail, IB/2.5 from vsum |
+| XMet1, XMet2 | nfet_01v8 | 2.4/0.15, stacked | its tail, IB/3 from vsum |
 | XCref | MIM | 1 pF | holds the CMFB reference vref |
 | XMhd1 to XMhd10 | pfet_01v8 | 30/0.25 each, 300 in all | regular-Vt header of the PMOS loads, off in PD |
 | XMhdr1, XMhdr2 | pfet_01v8 | 30/0.25 each, 60 in all | regular-Vt header of the replicas, off in PD |
@@ -87,10 +93,8 @@ common-mode error onto the load gates, scaled by its capacitor share, so the out
 only when vref is the load bias that the pair current asks for. A replica cannot give that bias. The PMOS
 replica is a plain diode, because a low-Vt PMOS at 125 C has only about 0.23 V of Vsg, too little to stack
 a cascode under its gate, and its Vsd is then its Vsg (0.62 V at ss_cold, 0.22 V at ff_hot) while the loads
-run at 0.18 V and 0.35 V. The pair has no tail, so the input common mode, which reaches the summing nodes
-through CS in p2, moves the pair current by tens of percent as well. With the diode as the reference the
-output common mode sat at 0.84 V at ss_cold and 0.99 V at ff_hot, and fell to 0.79 V with the input common
-mode 30 mV low (see the failure note on the stage-1 output common mode).
+run at 0.1 to 0.35 V. With the diode as the reference, before the tail was added, the output common mode
+sat at 0.84 V at ss_cold and 0.99 V at ff_hot (see the failure note on the stage-1 output common mode).
 
 A slow loop therefore sets vref. The 400 kohm resistor across the outputs is split in two, and its middle
 cmx is the output common mode. XChs tracks cmx through the CMFB sharing phase and holds its value at the
@@ -102,7 +106,7 @@ missed the end value by up to 16 mV. The loop stops when the common mode at the 
 is VCM, whatever the corner and the input common mode. PRESET ties vref to the replica diode, so the loop
 starts up to 171 mV away (ff_hot, 0.95 V) and brings the error inside 20 mV by the fifth conversion. The
 logic marks words valid from the tenth rising edge after PRESET falls, whose word is that fifth conversion,
-because the fourth still read 22 to 25 mV at ss_cold and ff_hot in the s1_cm runs. The amplifier draws IB/2.5 through
+because the fourth still read 22 to 25 mV at ss_cold and ff_hot in the s1_cm runs. The amplifier draws IB/3 through
 its mirror on VDDA, and in PD its tail is off and vref is pulled to VDDA. At ff, 1.98 V and 125 C in PD
 its mirror then carries 1.2 nA and its tail 2.4 nA (a copy of the powerdown deck at ff_hot and 125 C
 that saves those device currents, schematic).
