@@ -1,7 +1,7 @@
 * Brolift converter on transistors with its logic, DC staircase at the start coefficients
 * The deck that includes this sets the input common mode dc_cm.
 
-.param cosim_delay = 20n
+.param cosim_delay = 50p
 .include benches/converter.inc
 
 * The tolerance of the sine deck, whose words it kept within 4 codes.
@@ -20,8 +20,9 @@ Vrst rst_src 0 pwl(0 0 50n 0 50.5n {vdd})
 
 .control
 set num_threads=1
-* The logic sees its inputs 20 ns late (cosim_delay), which lets ngspice keep trtol at 7.
-set xtrtol=7
+* The logic sees its inputs at once, and ngspice keeps trtol at 1, as in the wake-up testbench. With the
+* stage-1 tail, ngspice stepped back behind the logic 20 ns after PHI1 rose at ss_cold and ff_hot, with the
+* inputs 20 ns late, at trtol 7 and at trtol 1 alike, which voids a run.
 
 * CORNER
 * The stimulus picks its table by process and supply, and the temperature is checked here.

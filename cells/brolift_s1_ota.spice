@@ -47,7 +47,7 @@ XMref vrd vrd vhr vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=
 XMsinkp sp2 vsum vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2 to 3 IB into the PMOS cascode bias, which the output kicks
 XMsinkpc vbp ib sp2 vssa sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=2.09 as=2.09 pd=15.0 ps=15.0 $ copy of XM3
 XRp vpb vbp vssa sky130_fd_pr__res_high_po w=0.69 l=28 $ 13.5 kohm, 0.24 V at 2 IB
-XMpb vpb vpb vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM5 over 5, so vbp sits one drop below a copy of its Vsg
+XMpb vpb vpb vhr vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM5 over 5 in width, so vbp sits about one drop below its Vsg
 XCsum vsum vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, holds vsum against the kick of the summing-node switches
 
 * REFERENCE LOOP

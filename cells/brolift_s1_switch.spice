@@ -6,7 +6,7 @@
 * has nanoseconds to spare.
 
 * SUMMING-NODE SWITCHES
-* IB alone charges the summing nodes after PD, about 0.3 us at ss_cold.
+* IB alone charges the summing nodes after PD, about 0.6 us at ss_cold.
 XMsum_n sum sumb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the two switches
 XMsum_p sum sumb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the two switches
 XMsump sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt and wide, because vsum reaches 0.78 V at 1.62 V and -40 C; settles the summing node inside p1

@@ -55,7 +55,7 @@ def limit_text(row):
     return f"at most {row['max']:g} {unit}".strip()
 
 
-def table(config, values_csv):
+def table(config, values_csv, missing=()):
     values = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -72,7 +72,9 @@ def table(config, values_csv):
             found = values.get((row["name"], corner))
             cells.append(f"{worst(found, row):.4g}" if found else "")
         if not any(cells):
-            raise ValueError(f"row {row['name']} has no value in {values_csv}")
+            if row["name"] not in missing:
+                raise ValueError(f"row {row['name']} has no value in {values_csv}")
+            cells = ["no value"] * len(CORNERS)
         lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | {basis(row['figure'])} |")
     return "\n".join(lines) + "\n"
 
@@ -81,9 +83,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "brolift.toml"))
+    parser.add_argument("--missing", action="append", default=[],
+                        help="a row that the run left without any value, printed as 'no value'")
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(table(args.config, args.values))
+        sys.stdout.write(table(args.config, args.values, args.missing))
     except (OSError, KeyError, ValueError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -31,11 +31,13 @@ amplifiers need. VALID rises 18 clocks after PD falls, so the first valid word i
 
 The logic resets eta1 and eta3 to the values that invert the stage-1 transfer at tt. The stage1_transfer
 bench converts a slow ramp across D1 = -1, 0 and +1 and fits the residue with a cubic. Its run at tt on
-the extracted stage-1 MDAC (`signoff sim signoff/brolift.toml stage1_transfer --corner tt`) gave a gain
-of 3.756 and a cubic term of -0.026 per V squared, with 0.78 mV rms left over, so eta1 = 0.26624 and
-eta3 = 0.00008. rtl/brolift_start_coeffs.fit keeps those figures, and scripts/start_coeffs.py turns
-them into rtl/brolift_start_coeffs.svh. The schematic had given a gain of 3.728 and -0.148 per V
-squared, eta1 = 0.26824 and eta3 = 0.00049.
+the extracted stage-1 MDAC (`signoff sim signoff/brolift.toml stage1_transfer --corner tt`, commit
+20bbcbc) gave a gain of 3.718 and a cubic term of -0.092 per V squared, with 1.10 mV rms left over, so
+eta1 = 0.26896 and eta3 = 0.00031. rtl/brolift_start_coeffs.fit keeps those figures, and
+scripts/start_coeffs.py turns them into rtl/brolift_start_coeffs.svh. The cubic term is poorly
+defined by a ramp over D1 = -1 to +1, whose residues stay within 0.36 V: a run before the last change
+to the reference loop's integration current gave -0.111 per V squared, and calibration sets eta3
+anyway.
 
 ## Simulation cost
 

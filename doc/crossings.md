@@ -36,3 +36,17 @@ Commands of the runs:
 - ff_hot_low: `signoff sim signoff/brolift.toml BENCH --corner ff_hot --at vdd=1.62 (s1_cm also --at vincm=0.85)`
 - tt_res_high_cap_low: `signoff sim signoff/brolift.toml BENCH --corner tt (s1_cm also --at vincm=0.85), then each tt deck again in ngspice with res high and cap low`
 - tt_res_low_cap_high: `signoff sim signoff/brolift.toml BENCH --corner tt (s1_cm also --at vincm=0.85), then each tt deck again in ngspice with res low and cap high`
+
+The stage1 rows above come from the tail-less stage-1 amplifier. With the tail (commit 20bbcbc),
+`signoff sim signoff/brolift.toml stage1 --corner ff_hot --at vdd=1.62` and the same with `--at temp=-40`
+on the extracted stage-1 MDAC gave:
+
+| Figure | ff_cold_low | ff_hot_low |
+|---|---|---|
+| gain | 3.647 | 3.627 |
+| settle_ns, input common mode 0.85, 0.9, 0.95 V | 22.13, 21.71, 21.43 | 17.77, 18.42, 19.58 |
+| cal_step_lsb | 31.89 | 30.91 MISSED |
+| cal_residue_max_v | 0.6836 | 0.6664 |
+
+The ss_hot_low crossing of the stage1 testbench is now a sign-off row at both ends of the input common
+mode. The other benches of this table were not run again after the tail was added.

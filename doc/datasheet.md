@@ -141,9 +141,9 @@ doc/calibration.md gives the arithmetic and the engine's registers.
 
 ## Limitations
 
-- The back end resolves the residue in steps of 2^-7 Vref, 1.065 LSB of the 10-bit code at the input
-  for a stage-1 gain of 3.756, so the 10-bit code misses about 6% of its codes (63 at tt), where the DNL
-  is -1. The INL stays within 1 LSB after calibration on the model.
+- The back end resolves the residue in steps of 2^-7 Vref, 1.076 LSB of the 10-bit code at the input
+  for a stage-1 gain of 3.718, so the 10-bit code misses about 6% of its codes (65 at tt), where the DNL
+  is -1. The INL stays within 1.8 LSB after calibration on the model.
 - The stage-1 output common mode misses its 20 mV window at ff_hot with a 0.95 V input common mode
   (40.4 mV) and at ss_cold with 0.85 V (23.1 mV), on the extracted stage 1. The decision thresholds
   still keep their margins there.
@@ -160,14 +160,14 @@ coefficients:
 
 | Corner | SNDR, 12-bit word | SNDR, 10-bit code | Coefficient error after calibration |
 |---|---|---|---|
-| tt | 57.8 dB (58.8 dB at start) | 56.3 dB (56.8 dB at start) | 0.66% |
-| ss_cold | 58.9 dB | 56.8 dB (56.1 dB at start) | 0.29% |
-| ff_hot | 57.9 dB | 56.2 dB (55.2 dB at start) | 0.51% |
+| tt | 58.5 dB (58.6 dB at start) | 56.6 dB (56.7 dB at start) | 0.45% |
+| ss_cold | 57.9 dB (55.5 dB at start) | 56.3 dB (54.5 dB at start) | 0.32% |
+| ff_hot | 57.7 dB (58.7 dB at start) | 56.2 dB (56.8 dB at start) | 0.62% |
 
-At tt the start coefficients already fit, and calibration lowers the SNDR by about 1 dB because the
-step group is 0.46% heavier than its nominal weight (see Limitations). The ramp histogram after
-calibration at tt gave 55 missing codes of the 10-bit code, a DNL of -1 there and an INL within
-1.63 LSB.
+At tt and ff_hot the start coefficients already fit, and calibration lowers the SNDR by 0.1 and 1.1 dB,
+because the step group is about 0.5% heavier than its nominal weight (see Limitations). The ramp
+histogram after calibration at tt gave 65 missing codes of the 10-bit code, a DNL of -1 there and an
+INL within 1.78 LSB.
 
 The transistor curves come from run F: the spectrum of the 100-sample sine at tt, the staircase error at
 the start coefficients at every corner (before calibration), and the full-scale residue of stage 1 after

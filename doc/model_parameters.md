@@ -66,46 +66,36 @@ value of six MIM units spread over the array, and the script fails if they diffe
 
 ## Figures
 
-The figures come from `signoff sim CONFIG model_blocks --corner C` at tt, ss_cold and ff_hot, where
-CONFIG is signoff/brolift.toml with this bench added, with the extracted stage-1 MDAC and every
-other block on the schematic. The bench ran with `--jobs 1`, which changes nothing but the order
-of the decks.
-
-```
-[[bench]]
-name = "model_blocks"
-command = "python3 benches/model/blocks.py $SIGNOFF_DIR/params.txt"
-cell = ["brolift_mdac1", "brolift_s1_decode", "brolift_bias", "brolift_clkgen", "brolift_ladder",
-        "brolift_s1_comparator", "brolift_comparator", "brolift_ota_miller", "brolift_mdac15_array",
-        "brolift_bootstrap"]
-minutes = 20
-```
+The figures come from `make model-params` at commit 20bbcbc, which runs `signoff sim
+signoff/brolift.toml model_params --corner C` at tt, ss_cold and ff_hot, with the extracted stage-1
+MDAC and every other block on the schematic, and writes model/params. The fit scatter and the steps
+are from the runs' command logs.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| s1_c_p_b1, s1_c_n_b1 (fF) | 134.17, 134.12 | 162.38, 162.27 | 109.89, 109.88 |
-| s1_c_p_b7, s1_c_n_b7 (fF) | 133.87, 133.81 | 162.08, 161.96 | 109.59, 109.57 |
-| s1_c_p_c8, s1_c_p_c0 (fF) | 67.215, 8.469 | 81.318, 10.232 | 55.075, 6.952 |
-| s1_c_p_st, s1_c_n_st (fF) | 33.729, 33.721 | 40.779, 40.756 | 27.660, 27.662 |
-| s1_c_p_cf, s1_c_n_cf (fF) | 268.24, 268.80 | 324.64, 324.58 | 219.81, 220.82 |
-| s1_c_p_x, s1_c_n_x (fF) | 150.2, 147.6 | 151.1, 149.0 | 149.4, 146.5 |
-| s1_a0 (V/V) | 93.92 | 76.55 | 82.59 |
-| s1_k3 (1/V²) | 0.00191 | 0.00148 | 0.00293 |
-| s1_vos (mV) | -0.760 | -0.206 | -1.154 |
-| stage-1 fit scatter (uV rms) | 122 | 1058 | 99 |
-| step at level 1, level 127 (LSB) | 31.93, 32.00 | 32.38, 31.59 | 31.87, 31.93 |
-| gain of the charge equation, ±50 mV | 3.7709 | 3.7300 | 3.7309 |
-| s1_thr_1, _2, _3 (mV) | -506.4, -307.1, -102.6 | -499.6, -299.6, -90.6 | -499.6, -299.6, -99.6 |
-| s1_thr_4, _5, _6 (mV) | 102.6, 307.1, 506.4 | 90.6, 299.6, 499.6 | 99.6, 299.6, 499.6 |
-| s1_skew_ps | 23.7 | 39.0 | 7.6 |
-| s1_noise_uv | 308 | 267 | 215 |
-| s2, s3, s4 gain | 2.0003, 2.0005, 1.9977 | 1.9982, 1.9959, 1.9934 | 2.0020, 2.0021, 1.9965 |
-| s2, s3, s4 k3 (1/V²) | -0.0036, -0.0040, 0.0011 | 0.0034, 0.0125, 0.0189 | -0.0108, -0.0125, -0.0051 |
-| s2, s3, s4 vos (mV) | 0.212, 0.251, 0.345 | 0.172, 0.285, 0.365 | 0.211, 0.247, 0.348 |
-| s2, s3, s4 fit scatter (uV rms) | 116, 140, 198 | 111, 183, 229 | 111, 126, 189 |
+| s1_c_p_b1, s1_c_n_b1 (fF) | 134.02, 134.30 | 162.13, 162.56 | 109.80, 109.99 |
+| s1_c_p_b7, s1_c_n_b7 (fF) | 133.72, 133.99 | 161.83, 162.25 | 109.50, 109.68 |
+| s1_c_p_c8, s1_c_p_c0 (fF) | 67.140, 8.460 | 81.194, 10.217 | 55.030, 6.946 |
+| s1_c_p_st, s1_c_n_st (fF) | 33.691, 33.766 | 40.716, 40.830 | 27.638, 27.689 |
+| s1_c_p_cf, s1_c_n_cf (fF) | 268.84, 268.30 | 325.45, 323.79 | 220.39, 220.46 |
+| s1_c_p_x, s1_c_n_x (fF) | 138.3, 136.9 | 138.5, 138.6 | 138.7, 136.5 |
+| s1_a0 (V/V) | 79.41 | 64.79 | 78.26 |
+| s1_k3 (1/V²) | 0.00228 | 0.00229 | 0.00330 |
+| s1_vos (mV) | -0.628 | -1.201 | -1.239 |
+| stage-1 fit scatter (uV rms) | 86 | 916 | 93 |
+| step at level 1, level 127 (LSB) | 31.90, 31.96 | 32.26, 31.57 | 31.85, 31.88 |
+| gain of the charge equation, ±50 mV | 3.7333 | 3.6863 | 3.7178 |
+| s1_thr_1, _2, _3 (mV) | -506.4, -307.1, -102.6 | -500.4, -298.9, -90.6 | -500.4, -299.6, -99.6 |
+| s1_thr_4, _5, _6 (mV) | 102.6, 307.1, 506.4 | 90.6, 298.9, 499.6 | 99.6, 299.6, 500.4 |
+| s1_skew_ps | 23.7 | 38.9 | 7.6 |
+| s1_noise_uv | 309 | 265 | 145 |
+| s2, s3, s4 gain | 2.0003, 2.0006, 1.9977 | 1.9966, 1.9960, 1.9941 | 2.0018, 2.0020, 1.9966 |
+| s2, s3, s4 k3 (1/V²) | -0.0036, -0.0045, 0.0010 | 0.0096, 0.0122, 0.0175 | -0.0135, -0.0126, -0.0057 |
+| s2, s3, s4 vos (mV) | 0.209, 0.244, 0.345 | 0.238, 0.285, 0.338 | 0.175, 0.256, 0.334 |
+| s2, s3, s4 fit scatter (uV rms) | 113, 135, 195 | 147, 175, 203 | 93, 128, 190 |
 | s2, s3, s4 noise (uV) | 658, 836, 1032 | 555, 685, 820 | 829, 1079, 1363 |
-| samp_hd2 (1/V) | -1.51e-05 | -5.70e-05 | 5.65e-06 |
-| samp_hd3 (1/V²) | -2.46e-04 | -3.56e-04 | 4.35e-04 |
+| samp_hd2 (1/V) | -2.46e-05 | -3.74e-04 | 7.01e-06 |
+| samp_hd3 (1/V²) | 2.85e-04 | -2.41e-03 | 3.19e-04 |
 
 ## Cost
 
@@ -134,14 +124,14 @@ that are fitted. Without the sampling network a run takes about 150 s.
 - Memory. A Miller stage keeps part of its last residue: -0.55 V into stage 3 after +0.75 V gave
   a residue 0.31 mV above 2u, and after -0.75 V 2.32 mV below it, 2.74 mV in stage 4 (tt,
   schematic, a copy of the back_end deck with eight levels). The model has no term for it.
-- Stage 1 leaves 0.12 mV rms between its residues and the fitted charge equation at tt and 0.10 mV
-  at ff_hot. The spread moves with the order of the conversions, by up to 0.3 mV for the same
+- Stage 1 leaves 0.09 mV rms between its residues and the fitted charge equation at tt and at
+  ff_hot. The spread moves with the order of the conversions, by up to 0.3 mV for the same
   conversion, and the first conversions after PRESET read up to 1.8 mV off while the CMFB
   reference loop settles. With four mid-scale conversions ahead the scatter fell to 43 uV at tt,
   for one clock more.
-- At ss_cold the raised step at level 1 is 32.38 LSB and the lowered step at level 127 is 31.59
-  LSB, 2.5% apart, against 0.2% at tt. The charge equation has one step weight, so the fit leaves
-  1.06 mV rms there. The cause has not been traced.
+- At ss_cold the raised step at level 1 is 32.26 LSB and the lowered step at level 127 is 31.57
+  LSB, 2.2% apart, against 0.2% at tt. The charge equation has one step weight, so the fit leaves
+  0.92 mV rms there. The cause has not been traced.
 - The charge equation with the fitted amplifier gives a gain of 3.7709 for +50 and -50 mV at tt,
   and the transistor stage 1 converts them with 3.7563, 0.39% lower. The parameter file has no
   linear gain of the sampling network, whose fundamental came out 0.26% under the applied

@@ -103,10 +103,12 @@ VCM onto the 1 pF of XCref and the load gates, which are joined then. In the sha
 input sits on VCM, so no current flows. The live common mode is not used, because during sampling the
 outputs fight the reset switches and sit some 25 mV away from VCM, and its average over the amplify phase
 missed the end value by up to 16 mV. The loop stops when the common mode at the end of the amplify phase
-is VCM, whatever the corner and the input common mode. PRESET ties vref to the replica diode, so the loop
-starts up to 171 mV away (ff_hot, 0.95 V) and brings the error inside 20 mV by the fifth conversion. The
-logic marks words valid from the tenth rising edge after PRESET falls, whose word is that fifth conversion,
-because the fourth still read 22 to 25 mV at ss_cold and ff_hot in the s1_cm runs. The amplifier draws IB/3 through
+is VCM, whatever the corner and the input common mode. PRESET ties vref to the replica diode, which runs
+at about twice the loads' current density so that it starts near the bias that the tail asks for. The
+loop still starts 140 to 186 mV low at ss_cold and 31 to 96 mV high at ff_hot, and from the fifth
+conversion the error stays within 21.1 mV at ss_cold and 0.85 V and within 16.8 mV elsewhere (s1_cm,
+extracted). The logic marks words valid from the tenth rising edge after PRESET falls, whose word is that
+fifth conversion. The amplifier draws IB/3 through
 its mirror on VDDA, and in PD its tail is off and vref is pulled to VDDA. At ff, 1.98 V and 125 C in PD
 its mirror then carries 1.2 nA and its tail 2.4 nA (a copy of the powerdown deck at ff_hot and 125 C
 that saves those device currents, schematic).
@@ -158,23 +160,21 @@ on. A copy of each stage-1 comparator at vincm, and of each stage-2 comparator a
 the stage-1 outputs, finds its own threshold by halving a step of 24 mV nine times, which places it to
 0.1 mV. The margins are the room of the worst threshold to the edge of its redundancy, 100 mV in stage 1
 and 200 mV in stage 2, and the rows ask for the 30 mV that the plan allows for the 3-sigma comparator
-offset. Figures from `signoff sim signoff/brolift.toml s1_cm --corner C --at vincm=0.85,0.95`, schematic.
+offset. Figures from the s1_cm testbench in run H (`.ci/run`, see the README), stage 1 extracted.
 
 | Figure | tt 0.85 | tt 0.95 | ss_cold 0.85 | ss_cold 0.95 | ff_hot 0.85 | ff_hot 0.95 | Limit |
 |---|---|---|---|---|---|---|---|
-| ocm_error_mv | 11.0 | 3.4 | 11.3 | 4.9 | 3.1 | 18.7 | at most 20 |
-| s1_margin_mv | 100.0 | 92.4 | 98.1 | 77.4 | 97.8 | 97.8 | at least 30 |
-| s2_margin_mv | 175.9 | 200.0 | 163.9 | 188.6 | 199.9 | 193.9 | at least 30 |
-| thr3, thr2, thr1 (mV) | -100.0, -300.0, -500.0 | -104.0, -307.6, -505.2 | -99.8, -299.8, -498.1 | -84.8, -277.4, -493.3 | -99.1, -298.2, -497.8 | -99.6, -299.6, -502.2 | -100, -300, -500 nominal |
-| stage-2 high threshold (mV) | 224.1 | 200.0 | 236.1 | 211.4 | 200.1 | 193.9 | 200 nominal |
+| ocm_error_mv | 14.7 | 9.3 | 21.1 | 16.4 | 15.0 | 16.8 | at most 20 |
+| ocm_first_mv | -108.9 | -54.3 | -186.1 | -140.4 | 31.0 | 95.6 | |
+| s1_margin_mv | 99.8 | 92.3 | 97.7 | 77.2 | 97.3 | 98.1 | at least 30 |
+| s2_margin_mv | 175.9 | 175.9 | 157.9 | 163.9 | 199.9 | 199.9 | at least 30 |
+| thr3, thr2, thr1 (mV) | -99.8, -299.8, -499.8 | -103.8, -307.7, -504.8 | -99.4, -299.4, -497.7 | -84.5, -277.2, -493.2 | -99.1, -297.9, -497.3 | -99.9, -299.9, -501.9 | -100, -300, -500 nominal |
+| stage-2 high threshold (mV) | 224.1 | 224.1 | 242.1 | 236.1 | 199.9 | 199.9 | 200 nominal |
 
 The stage-1 thresholds are symmetric about zero to the last digit, because the deck and the comparators
-are. At tt and 0.85 V all six land within 0.02 mV of nominal, which looks too regular and has not been
-traced. At ss_cold the three inner pairs move inwards
-by up to 22 mV at vincm = 0.95 V, which we have not traced yet. The output common mode starts up to 170 mV
-off at the first conversion after PRESET (ff_hot, 0.95 V) and is inside 20 mV from the fifth conversion.
-At ff_hot and 0.95 V it settles near +15 mV rather than zero, because the reference there lies within
-about 0.15 V of VDDA, where the loop amplifier's mirror leaves saturation. Each corner takes 5 to 11
+are. At ss_cold the three inner pairs move inwards by up to 23 mV at vincm = 0.95 V, which we have not
+traced yet. The output common mode starts up to 186 mV off at the first conversion after PRESET (ss_cold,
+0.85 V) and misses its 20 mV from the fifth conversion only there, by 1.1 mV. Each corner takes 5 to 11
 minutes of CPU for the two input common modes.
 
 The whole converter was also run on its DC staircase at ss_cold with the input common mode at 0.85 V
@@ -187,37 +187,38 @@ lies within 1.02 LSB of the line, and the words at -1.0 and +1.0 FS are 3 and 40
 
 ### Residue, calibration and loops
 
-With the present cells, `signoff sim signoff/brolift.toml loops --corner C` (schematic) gives
-pm_dm_stage1 = 98.0 deg, pm_cm_stage1 = 94.7 deg and a0_stage1 = 38.4 dB at tt, 108.3 deg,
-101.1 deg and 39.0 dB at ss_cold, and 99.3 deg, 95.4 deg and 35.2 dB at ff_hot.
+The loops testbench in run H (schematic) gives pm_dm_stage1 = 101.9 deg, pm_cm_stage1 = 95.6 deg and
+a0_stage1 = 38.9 dB at tt, 111.7 deg, 101.5 deg and 39.7 dB at ss_cold, and 100.8 deg, 94.5 deg and
+35.1 dB at ff_hot.
 
 The stage1 testbench is written by scripts/stage1_deck.py from its conversion schedule. Its thresholds
 come from the same halving search as in s1_cm, at an input common mode of 0.9 V, and it prints thr1 to
-thr6 in mV. The settling worst case is always the full-scale input. The figures below are from
-`signoff sim signoff/brolift.toml stage1 --corner C` on the present cells (schematic). Each corner took
-192 to 202 CPU-seconds.
+thr6 in mV. It takes the input common mode as vincm, 0.9 V unless a row sets it. The figures below are
+from run H, stage 1 extracted. The second settling row holds 0.85 and 0.95 V.
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
-| gain (V/V) | 3.732 | 3.760 | 3.610 | 3.2 to 3.9 |
-| settle_ns | 18.8 | 26.0 | 13.7 | at most 42 |
-| cal_step_lsb | 31.93 | 31.83 | 31.94 | 31 to 33 |
-| cal_residue_max_v | 0.699 | 0.703 | 0.677 | at most 0.8 |
-| thr1, thr2, thr3 (mV) | -504.6, -305.7, -102.0 | -497.8, -295.6, -88.1 | -499.7, -299.3, -99.5 | -500, -300, -100 nominal |
-| thr4, thr5, thr6 (mV) | 102.0, 305.7, 504.6 | 88.1, 295.6, 497.8 | 99.5, 299.3, 499.7 | 100, 300, 500 nominal |
+| gain (V/V) | 3.720 | 3.720 | 3.699 | 3.2 to 3.9 |
+| settle_ns | 23.4 | 32.8 | 16.3 | at most 42 |
+| settle_ns at 0.85 and 0.95 V | 24.1, 22.1 | 32.8, 31.6 | 17.4, 17.0 | at most 42 |
+| cal_step_lsb | 31.95 | 31.51 | 31.85 | 31 to 33 |
+| cal_residue_max_v | 0.698 | 0.689 | 0.693 | at most 0.8 |
+| thr1, thr2, thr3 (mV) | -504.2, -305.3, -102.0 | -497.8, -295.6, -87.9 | -499.3, -299.3, -99.5 | -500, -300, -100 nominal |
 
-The thresholds are symmetric about zero, as in s1_cm. At tt they sit 2 to 6 mV outside nominal. The worst
-is the inner pair at ss_cold, 11.9 mV inwards, which leaves 88 mV of room to the edge of its 100 mV
-redundancy. That lies between the inward shifts that s1_cm gives for it at ss_cold, 0.2 mV at an input
-common mode of 0.85 V and 15.2 mV at 0.95 V.
+At ss, 1.62 V, 125 C the settling is 28.2 ns at 0.85 V and 31.7 ns at 0.95 V, with gains of 3.679 and
+3.731.
 
-At the crossing ff, 125 C, 1.62 V the stage1 testbench deck gave a gain of 3.53, 14.1 ns of settling and a
-step of 30.2 LSB, and the loops deck gave 103.8 deg, 99.6 deg and 33.3 dB (ngspice on the kit's ff models,
-schematic, before these changes).
+The thresholds are symmetric about zero, as in s1_cm. At tt they sit 2 to 5 mV outside nominal. The worst
+is the inner pair at ss_cold, 12.1 mV inwards, which leaves 88 mV of room to the edge of its 100 mV
+redundancy.
 
-VDDA current of the stage-1 blocks at tt, averaged over two conversions of the stage1 deck with the blocks
-on their own supply sources, before these changes: 225 uA for the amplifier, 9 uA for the switch cell and
-8 uA for the two bootstraps, 0.24 mA in all. The reference loop adds 0.4 IB, about 4 uA at tt.
+At the crossing ff, 125 C, 1.62 V the stage1 testbench gave a gain of 3.627, 18.4 ns of settling and a
+step of 30.91 LSB (doc/crossings.md).
+
+With the tail the amplifier draws about 0.48 mA at tt: 411 uA in the tail, 28 uA in each replica branch,
+IB in XMbias and IB/4 in the reference loop (device currents of the stage-1 deck, schematic). The
+tail-less amplifier drew 225 uA. The converter's analog power at tt is 2.42 mW in run H, against 2.15 mW
+in run F before the tail.
 
 ## Sampling network
 
@@ -236,12 +237,14 @@ the ff_hot spectrum. It then takes about 11 minutes a corner on a loaded machine
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| sfdr_db | 80.3 | 85.5 | 82.1 | at least 66 (stretch) |
-| sample_amplitude_v | 0.7105 | 0.7136 | 0.7071 | 0.713 applied |
+| sfdr_db | 76.8 | 72.7 | 78.5 | at least 66 (stretch) |
+| sample_amplitude_v | 0.7084 | 0.7123 | 0.7050 | 0.713 applied |
 
-The largest spur is the third harmonic at every corner, and the fifth is 10 to 13 dB under it (sampler
-deck, `signoff sim signoff/brolift.toml sampler --corner C` followed by the post script, schematic). A 64-sample
-record at 4.84 MHz with the default tolerance gave 81.0 dB at tt.
+These are from the sampler testbench in run H. The tail-less amplifier gave 80.3, 85.5 and 82.1 dB, so
+ss_cold lost 12.8 dB. vsum now sits near 0.78 V there, where the summing-node switches have little
+overdrive and their on-resistance moves with the signal current through the top plates. That is the
+likely cause, and it has not been traced. The stretch row still holds with 6.7 dB to spare. A 64-sample record at 4.84 MHz with the default tolerance
+gave 81.0 dB at tt before the tail.
 
 ## Noise
 
@@ -256,12 +259,13 @@ their levels by charge, are tied to their settled levels by large resistors for 
 | Term (uV rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | noise_sampling_uv | 105.5 | 93.0 | 121.5 |
-| noise_amp1_uv | 95.7 | 81.9 | 121.7 |
+| noise_amp1_uv | 100.3 | 81.9 | 121.7 |
 | noise_stage2_uv | 101.0 | 86.1 | 124.8 |
-| input_uv | 174.6 | 150.9 | 212.5 |
+| input_uv | 177.2 | 150.9 | 212.5 |
 
-The limit is 200 uV at tt, which holds with 25 uV to spare (`signoff sim signoff/brolift.toml noise
---corner C` on the present cells, schematic). The three terms are nearly equal, so no single one
+The limit is 200 uV at tt, which holds with 23 uV to spare (the noise testbench in run H, schematic). The
+ss_cold and ff_hot columns are from `signoff sim signoff/brolift.toml noise --corner C` on the tail-less
+amplifier and were not run again. The three terms are nearly equal, so no single one
 dominates the budget. In the amplify phase the reference loop's amplifier has its input on VCM and its
 output vref is cut off from the load gates, so it adds no noise there. Its output settles near 1.36 V at
 tt, about 10 mV from the control level that the operating-point search finds (operating point of a copy
@@ -269,37 +273,36 @@ of the noise deck at tt, schematic).
 
 ## Operating point
 
-The amplifier in its p2 network with D1 = 0 and the outputs near VCM, from the operating point of the loops
-testbench with its DC servos. One side is shown. Vgs and Vds of the PMOS devices are magnitudes. Both
-points were taken while the replica diode still set the CMFB reference, so the output common mode sits
-where that reference put it. The loops testbench now servos the control to an output common mode of VCM,
-as the reference loop does, and these tables have not been retaken.
+The amplifier in its p2 network with D1 = 0 and the outputs at VCM, from the operating point of the loops
+testbench with its DC servos (a copy of its deck that prints the device parameters, ngspice operating
+point, schematic, at 1.62 V). One side is shown. Vgs and Vds of the PMOS devices are magnitudes, and the
+tail row is one of its eight units, with the whole tail's current.
 
-At ss, -40 C, 1.62 V (the ss_cold corner), output common mode 0.84 V:
-
-| Device | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Id (uA) | gm (mS) |
-|---|---|---|---|---|---|---|
-| XM1 input | 0.666 | 0.185 | 0.047 | 0.138 | 54.6 | 1.51 |
-| XM3 NMOS cascode | 0.682 | 0.654 | 0.051 | 0.603 | 54.6 | 1.48 |
-| XM5 PMOS cascode | 0.614 | 0.594 | 0.058 | 0.536 | 54.6 | 0.91 |
-| XM7 load | 0.619 | 0.184 | 0.076 | 0.108 | 54.6 | 0.89 |
-
-At ff, 125 C, 1.62 V, output common mode 0.97 V:
+At ss, -40 C, 1.62 V (the ss_cold corner), output common mode 0.898 V:
 
 | Device | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Id (uA) | gm (mS) |
 |---|---|---|---|---|---|---|
-| XM1 input | 0.513 | 0.312 | 0.106 | 0.206 | 186.2 | 2.85 |
-| XM3 NMOS cascode | 0.535 | 0.652 | 0.125 | 0.527 | 186.2 | 2.81 |
-| XM5 PMOS cascode | 0.284 | 0.299 | 0.206 | 0.093 | 186.2 | 1.54 |
-| XM7 load | 0.217 | 0.346 | 0.205 | 0.141 | 186.2 | 1.51 |
+| XMt1 tail unit | 0.781 | 0.064 | 0.055 | 0.009 | 311 | 6.09 |
+| XM1 input | 0.716 | 0.144 | 0.059 | 0.085 | 155.7 | 3.94 |
+| XM3 NMOS cascode | 0.723 | 0.689 | 0.065 | 0.624 | 155.7 | 3.73 |
+| XM5 PMOS cascode | 0.689 | 0.527 | 0.093 | 0.434 | 155.7 | 2.11 |
+| XM7 load | 0.692 | 0.187 | 0.118 | 0.069 | 155.7 | 1.93 |
 
-Both points come from the loops testbench deck with the kit's ss and ff models at those temperatures and
-1.62 V (ngspice, operating point, schematic). At ff, 125 C, 1.62 V the PMOS cascode keeps 0.1 V of margin
-at the common mode, so it leaves saturation once its output rises 0.1 V above that, the top 0.2 V of the
-full-scale swing. The compression at
-full scale is part of the cubic term that calibration removes (the residue gain at that crossing is in
-the results above). The branch current rises 3.4 times from the cold to the hot point because IB is gm-constant. It
-was kept, since the stack closes at both ends with this sizing.
+At ff, 125 C, 1.62 V, output common mode 0.902 V:
+
+| Device | Vgs (V) | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Id (uA) | gm (mS) |
+|---|---|---|---|---|---|---|
+| XMt1 tail unit | 0.660 | 0.101 | 0.095 | 0.006 | 566 | 7.21 |
+| XM1 input | 0.557 | 0.252 | 0.121 | 0.132 | 282.8 | 4.15 |
+| XM3 NMOS cascode | 0.578 | 0.546 | 0.141 | 0.405 | 282.8 | 3.99 |
+| XM5 PMOS cascode | 0.357 | 0.273 | 0.251 | 0.022 | 282.8 | 1.95 |
+| XM7 load | 0.262 | 0.431 | 0.239 | 0.192 | 282.8 | 2.00 |
+
+The tail sits at the edge of saturation at both points, as intended, and its headroom grows with the
+input common mode at 0.85 V and shrinks at 0.95 V. At ff, 125 C, 1.62 V the PMOS cascode keeps only 22 mV
+of margin at the common mode, so the top of the swing compresses there, which is part of the cubic term
+that calibration removes (the calibration step at that crossing is on the pending list). The branch
+current is about 2.3 times that of the tail-less amplifier at ss_cold and 1.5 times at ff, 125 C, 1.62 V.
 
 ## Power-down and preset
 
@@ -313,9 +316,12 @@ at 125 C is about 0.04 nA/um against 224 nA/um at 0.15 um, for a third less on c
 headers, the bootstrap's XMtop (which holds the charged top plate off the switch gates) and its inverter
 PMOS. All control logic uses L = 0.25 um as well.
 PRESET holds the outputs at VCM, the summing nodes at vsum and vctl at its reference, so the first p2 after
-PRESET starts settled. IB alone charges the summing nodes, which takes about 0.3 us at ss_cold.
+PRESET starts settled. IB alone charges the summing nodes, which takes about 0.6 us at ss_cold, about
+0.2 us before PRESET ends (a run of the design review of the tail).
 
-VDDA current in PD of each stage-1 block, with the clocks low and PRESET high (a 2 us transient of the
+With the tail, the whole stage-1 testbench at ff, 1.98 V, 125 C draws 1.834 uA in PD against 1.846 uA
+for the tail-less amplifier (a run of the design review of the tail). VDDA current in PD of each stage-1
+block before the tail, with the clocks low and PRESET high (a 2 us transient of the
 power-down scratch deck built from the loops testbench, averaged over its last 0.5 us, schematic):
 
 | Block | ff, 1.98 V, 125 C | tt, 1.8 V, 125 C | ss, 1.62 V, 125 C | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C |
