@@ -338,15 +338,16 @@ the extracted and schematic blocks, small loop and DC decks, and hand calculatio
        conversion (s1_cm, extracted, with XMref at 20 um)
      - Medium
      - XMref is halved to 10 um, which puts the replica at about twice the loads' current density and
-       starts the loop 136 to 184 mV low at ss_cold and 32 to 94 mV high at ff_hot. From the fifth
-       conversion the error is 14.5 to 16.0 mV at ff_hot and 23.4 to 26.8 mV at ss_cold, which stays
-       on the pending list
+       starts the loop 140 to 186 mV low at ss_cold and 31 to 96 mV high at ff_hot. From the fifth
+       conversion the error is 15.0 to 16.8 mV at ff_hot and 16.4 to 21.1 mV at ss_cold (run H), and
+       the 21.1 mV stays on the pending list
      - s1_cm at every corner
    * - The reference loop's integration current came from one 1.2/0.15 um regular-Vt device with a
        17.2 mV Vt sigma. With its gate shifted by 3 sigma at ss_cold and 0.85 V the loop rang between
        +122 and -79 mV or crawled from -179 mV, where the old 2.4 um low-Vt device gave at most 70 mV
      - Medium
-     - Two stacked 2.4/0.15 um devices carry the same IB/3, with four times the area
+     - Two stacked 1.8/0.15 um devices carry IB/4 with three times the area. Two stacked 2.4 um
+       devices (IB/3) let the loop overshoot to 46.8 mV at ss_cold and 0.85 V
      - s1_cm at every corner, nominal only; no mismatch run holds the loop's offset
    * - The loops testbench's resistive servo on the stage-1 CMFB control lost to the control node's
        leakage at 125 C, so at ff_hot it measured the amplifier with its outputs at 0.40 V and an A0 of

@@ -36,8 +36,8 @@ sine on transistors at tt.
 
 ## Results
 
-Every figure below comes from ngspice, Icarus or the OpenROAD flow. Run F is `.ci/run` on a clean clone
-of commit 695db43 with an empty HOME, which ran `make test` (231 passed) and `signoff run` on both
+Every figure below comes from ngspice, Icarus or the OpenROAD flow. Run H is `.ci/run` on a clean clone
+of commit 04a8352 with an empty HOME, which ran `make test` (234 passed) and `signoff run` on both
 configurations; the table is brolift's spec/table.md with its Status column made more precise. Signoff
 labels every row of brolift "on the schematic", because most blocks are schematic netlists. The rows
 whose testbenches hold brolift_mdac1 (stage1, adc_dc, adc_sine, wakeup, powerdown, s1_cm, s1_match and
@@ -46,20 +46,22 @@ built from block simulations at the same corner and mismatch sample, with the ex
 rest on the schematic, and without the sampling network's harmonics (see signoff/pending). The loop,
 noise, sampler, stress and comparator testbenches build their parts from schematic cells.
 
-Run F ended SIGNOFF OPEN for brolift: 44 of its 49 rows were met, every row missed stands on
+Run H ended SIGNOFF OPEN for brolift: 45 of its 51 rows were met, every row missed stands on
 signoff/pending, and the three planted faults (a reversed step in the decode cell, the sign of the LMS
-update, a three-unit step group in the drawing) were caught. mdac1 ended SIGNOFF PASS: DRC in KLayout and
-Magic, LVS, extraction, residue settling on the extracted block alone (24.8, 30.0 and 26.1 ns at tt,
-ss_cold and ff_hot) and the planted layout fault. The transistor sine at tt gave 58.998 dB for the
-12-bit word, 57.28 dB for the 10-bit code and an SFDR of 68.5 dB. The engine's own run through stage 1
-gave eight pairs within 0.68% of the model's prediction and every residue within 1.29 mV.
+update, a three-unit step group in the drawing) were caught. The wake-up row has no value, because at
+ss_cold the word toggles between two words one back-end step apart and the testbench finds no settled
+word (doc/failures/wakeup-ss-cold-word-toggle.md); tt and ff_hot woke in 1.848 us. mdac1 ended SIGNOFF
+PASS: DRC in KLayout and Magic, LVS, extraction, residue settling on the extracted block alone (23.4, 32.8
+and 16.3 ns at tt, ss_cold and ff_hot) and the planted layout fault. The transistor sine at tt gave
+58.77 dB for the 12-bit word, 56.94 dB for the 10-bit code and 2.42 mW. The engine's own run through
+stage 1 gave eight pairs within 0.62% of the model's prediction and every residue within 1.03 mV.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
-| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 29.989 ns (ss_cold) | 24.84 to 29.989 | met with stage 1 extracted |
-| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7556 V/V (tt) | 3.7094 to 3.7556 | met with stage 1 extracted |
-| Stage 1 amplifier, differential loop phase margin | at least 55 deg | 98.005 deg (tt) | 98.005 to 108.3 | met on the schematic |
-| Stage 1 amplifier, common-mode loop phase margin | at least 55 deg | 94.701 deg (tt) | 94.701 to 101.13 | met on the schematic |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 32.776 ns (ss_cold) | 16.26 to 32.776 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7204 V/V (tt) | 3.6986 to 3.7204 | met with stage 1 extracted |
+| Stage 1 amplifier, differential loop phase margin | at least 55 deg | 100.78 deg (ff_hot) | 100.78 to 111.7 | met on the schematic |
+| Stage 1 amplifier, common-mode loop phase margin | at least 55 deg | 94.531 deg (ff_hot) | 94.531 to 101.48 | met on the schematic |
 | Stage 2 amplifier, differential loop phase margin | at least 55 deg | 66.429 deg (ff_hot) | 66.429 to 76.749 | met on the schematic |
 | Stage 2 amplifier, common-mode loop phase margin | at least 55 deg | 102.24 deg (ss_cold) | 102.24 to 109.01 | met on the schematic |
 | Stage 3 amplifier, differential loop phase margin | at least 55 deg | 62.496 deg (ff_hot) | 62.496 to 71.683 | met on the schematic |
@@ -73,49 +75,49 @@ gave eight pairs within 0.68% of the model's prediction and every residue within
 | Stage 7 amplifier, differential loop phase margin | at least 55 deg | 70.105 deg (ff_hot) | 70.105 to 76.549 | met on the schematic |
 | Stage 7 amplifier, common-mode loop phase margin | at least 55 deg | 106.2 deg (ss_cold) | 106.2 to 113.72 | met on the schematic |
 | Beta-multiplier reference within 5% of its final current, worst of supply ramps and power-down release | at most 2 us | 0.17231 us (ff_hot) | 0.058199 to 0.17231 | met on the schematic |
-| Power-down release to the first valid code | at most 2 us | 1.8483 us (tt) | 1.8483 to 1.8483 | met with stage 1 extracted |
-| Analog supply current in power-down at 125 C | at most 10 uA | 2.2915 uA (ff_hot temp=125) | 0.08716 to 2.2915 | met with stage 1 extracted |
-| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 2.1751 LSB (ff_hot) | 0.87531 to 2.1751 | met with stage 1 extracted |
-| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.998 dB (tt) | 58.998 to 58.998 | met with stage 1 extracted |
-| Active analog power at 10 MS/s | at most 11 mW | 2.1548 mW (tt) | 2.1548 to 2.1548 | met with stage 1 extracted |
-| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 56.854 dB (ff_hot sample 3) | 56.854 to 59.721 | met on the model, built from stage 1 extracted and the rest schematic |
-| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | 0.53055 % (ff_hot) | 0.31512 to 0.53055 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Power-down release to the first valid code | at most 2 us | no value (ss_cold found no settled word) | 1.848 us at tt and ff_hot | missed at ss_cold with stage 1 extracted |
+| Analog supply current in power-down at 125 C | at most 10 uA | 2.2772 uA (ff_hot temp=125) | 0.08672 to 2.2772 | met with stage 1 extracted |
+| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 1.5102 LSB (ss_cold) | 1.2037 to 1.5102 | met with stage 1 extracted |
+| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.773 dB (tt) | 58.773 to 58.773 | met with stage 1 extracted |
+| Active analog power at 10 MS/s | at most 11 mW | 2.4206 mW (tt) | 2.4206 to 2.4206 | met with stage 1 extracted |
+| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 56.675 dB (ff_hot sample 5) | 56.675 to 59.34 | met on the model, built from stage 1 extracted and the rest schematic |
+| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | 1.0535 % (ss_cold) | 0.33518 to 1.0535 | missed on the model, built from stage 1 extracted and the rest schematic |
 | Failures of the self-checking calibration-engine bench | at most 0 count | 0 count (tt) | 0 to 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 count | 0 count (tt) | 0 to 0 | met |
-| Setup slack, slow corner, 5% derate | at least 0 ns | 5.9262 ns (tt) | 5.9262 to 5.9262 | met |
-| Hold slack, slow corner, 5% derate | at least 0 ns | 0.773 ns (tt) | 0.773 to 0.773 | met |
-| Setup slack, fast corner, 5% derate | at least 0 ns | 8.8563 ns (tt) | 8.8563 to 8.8563 | met |
-| Hold slack, fast corner, 5% derate | at least 0 ns | 0.1949 ns (tt) | 0.1949 to 0.1949 | met |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 5.5545 ns (tt) | 5.5545 to 5.5545 | met |
+| Hold slack, slow corner, 5% derate | at least 0 ns | 0.7852 ns (tt) | 0.7852 to 0.7852 | met |
+| Setup slack, fast corner, 5% derate | at least 0 ns | 8.7559 ns (tt) | 8.7559 to 8.7559 | met |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.1952 ns (tt) | 0.1952 to 0.1952 | met |
 | Routing and antenna violations after detailed routing | at most 0 count | 0 count (tt) | 0 to 0 | met |
-| Input-referred noise, rms (.noise estimate) | at most 200 uV | 174.6 uV (tt) | 174.6 to 174.6 | met on the schematic (stretch) |
-| Sampling-network SFDR at 4.9 MHz | at least 66 dB | 80.914 dB (tt) | 80.914 to 88.532 | met on the schematic (stretch) |
-| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.745 LSB (ss_cold) | 31.745 to 31.987 | met with stage 1 extracted |
-| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.70492 V (tt) | 0.69606 to 0.70492 | met with stage 1 extracted |
+| Input-referred noise, rms (.noise estimate) | at most 200 uV | 177.21 uV (tt) | 177.21 to 177.21 | met on the schematic (stretch) |
+| Sampling-network SFDR at 4.9 MHz | at least 66 dB | 72.75 dB (ss_cold) | 72.75 to 78.529 | met on the schematic (stretch) |
+| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.513 LSB (ss_cold) | 31.513 to 31.949 | met with stage 1 extracted |
+| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.69769 V (tt) | 0.68897 to 0.69769 | met with stage 1 extracted |
 | Over-range points at +-1.0 and +-1.05 FS whose word is not clipped with OVR set | at most 0 count | 0 count (tt) | 0 to 0 | met with stage 1 extracted |
 | Largest voltage between two terminals of a stage-1 bootstrap device with a terminal on the boosted gate, the top or bottom plate of CB, the control node of XMtop or gate_x, which covers every switch leg, input at +1.05 FS | at most 1.98 V | 2.027 V (ff_hot) | 1.8707 to 2.027 | missed on the schematic |
 | Smallest margin of a stage-1 threshold inside its 100 mV of redundancy about the nominal, with mismatch | at least 0 mV | 85 mV (tt sample 8) | 85 to 93 | met on the schematic |
-| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.934 LSB (tt sample 4) | 31.934 to 32.017 | met with stage 1 extracted |
-| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7734 V/V (tt sample 1) | 3.7337 to 3.7734 | met with stage 1 extracted |
+| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.802 LSB (tt sample 3) | 31.802 to 31.995 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7678 V/V (tt sample 1) | 3.657 to 3.7678 | met with stage 1 extracted |
 | Stage-1 comparator offset with its ladder tap, one sigma (30 mV at 3 sigma in the model) | at most 10 mV | 5.4248 mV (tt, sigma of 8 samples) | 5.4248 to 5.4248 | met on the schematic |
-| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 57.282 dB (tt) | 57.282 to 57.282 | met with stage 1 extracted |
-| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 40.371 mV (ff_hot vincm=0.95) | 5.1617 to 40.371 | missed with stage 1 extracted |
-| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.148 mV (ss_cold vincm=0.95) | 77.148 to 99.423 | met with stage 1 extracted |
-| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 163.9 mV (ss_cold vincm=0.85) | 163.9 to 199.9 | met with stage 1 extracted |
-| SNDR of the 10-bit code after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 55.208 dB (ff_hot sample 3) | 55.208 to 57.145 | missed on the model, built from stage 1 extracted and the rest schematic |
+| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 56.944 dB (tt) | 56.944 to 56.944 | met with stage 1 extracted |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge, input common mode 0.85 and 0.95 V | at most 42 ns | 32.823 ns (ss_cold vincm=0.85) | 17.014 to 32.823 | met with stage 1 extracted |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge, input common mode 0.85 and 0.95 V, ss at 1.62 V and 125 C | at most 42 ns | 31.692 ns (ss_cold temp=125 vdd=1.62 vincm=0.95) | 28.207 to 31.692 | met with stage 1 extracted |
+| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 21.064 mV (ss_cold vincm=0.85) | 9.2521 to 21.064 | missed with stage 1 extracted |
+| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.172 mV (ss_cold vincm=0.95) | 77.172 to 99.77 | met with stage 1 extracted |
+| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 157.89 mV (ss_cold vincm=0.85) | 157.89 to 199.9 | met with stage 1 extracted |
+| SNDR of the 10-bit code after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 55.441 dB (ff_hot sample 5) | 55.441 to 57.169 | missed on the model, built from stage 1 extracted and the rest schematic |
 | Calibration step on the capacitors that the model's block simulations measure, input-referred (nominal 32) | at least 31, at most 33 LSB | 32.184 LSB (ff_hot) | 32.122 to 32.184 | met on the model, built from stage 1 extracted and the rest schematic |
 | Clocks from the calibration start to the end of cal_busy (model) | at most 8200 clocks | 8200 clocks (tt) | 8200 to 8200 | met on the model, built from stage 1 extracted and the rest schematic |
-| Largest error of the calibrated stage-1 correction over the residue range, in percent of the ideal (model) | at most 0.5 % | 0.62067 % (ff_hot) | 0.28178 to 0.62067 | missed on the model, built from stage 1 extracted and the rest schematic |
-| Stage-1 residue difference of each calibration pair that the engine drives, against the model's prediction | at most 2 % | 0.6761 % (tt) | 0.6761 to 0.6761 | met with stage 1 extracted, against the model |
-| Stage-1 residue of each calibration conversion that the engine drives, against the model's prediction | at most 10 mV | 1.286 mV (tt) | 1.286 to 1.286 | met with stage 1 extracted, against the model |
+| Largest error of the calibrated stage-1 correction over the residue range, in percent of the ideal (model) | at most 0.5 % | 0.60499 % (ff_hot) | 0.32091 to 0.60499 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Stage-1 residue difference of each calibration pair that the engine drives, against the model's prediction | at most 2 % | 0.6227 % (tt) | 0.6227 to 0.6227 | met with stage 1 extracted, against the model |
+| Stage-1 residue of each calibration conversion that the engine drives, against the model's prediction | at most 10 mV | 1.026 mV (tt) | 1.026 to 1.026 | met with stage 1 extracted, against the model |
 
-Run F took 465 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 95 minutes of wall
+Run H took 259 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 47 minutes of wall
 time on 8 cores with nothing else running, against the 190 CPU-minutes that CI may use with the model
-and the flow. The flow took 49 CPU-minutes on one thread and set the wall time, because it started about
-35 minutes into the run. The model testbenches took about 3 CPU-minutes a run, 27 runs in all, the
-model_gain testbench about 4 at each corner and the engine's stage-1 run 8.6. The staircase, sine and
-power-down testbenches now keep ngspice's trtol at 7 (the sine at tt took 35 CPU-minutes in a run beside
-others, against 70 at trtol 1 in the same conditions), while the wake-up testbench cannot. The budget stays
-on the pending list.
+and the flow. The breakdown by testbench was not recorded. The staircase and wake-up testbenches keep ngspice's trtol at 1 with
+the logic's inputs at once, because with the stage-1 tail the staircase stepped back behind the logic
+with its inputs 20 ns late; the sine and power-down testbenches keep trtol at 7. The budget stays on the
+pending list.
 
 ## Pins
 
@@ -169,7 +171,7 @@ check and extract; `make signoff` draws it first. `make sine` converts the 4.9 M
 at tt and writes its spectrum to doc/plots/adc_sine_spectrum.png. After `make signoff`, `make dc-plot`
 and `make settling-plot` draw the staircase error and the stage-1 settling of each corner, and
 `python3 scripts/datasheet_table.py build/signoff/brolift/spec/values.csv` writes the results table of
-doc/datasheet.md. The plots and the table in doc/ come from run F.
+doc/datasheet.md. The plots and the table in doc/ come from run H.
 
 Longer runs outside CI, whose results are recorded in doc/:
 

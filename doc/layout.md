@@ -127,23 +127,26 @@ nothing either.
 | brolift_s1_array | clean | clean | 176 devices, 16 ports match | 3,389 | 460 |
 | brolift_s1_switch | clean | clean | 196 devices, 52 ports match | 11,242 | 1,673 |
 | brolift_s1_ota | clean | clean | 103 devices, 17 ports match | 10,902 | 1,360 |
-| brolift_mdac1 | clean | clean | 642 devices, 52 ports match | 40,629 | 3,848 |
+| brolift_mdac1 | clean | clean | 651 devices, 52 ports match | 44,973 | 3,977 |
 
 The wiring figure is the capacitance that Magic extracts besides the devices. In the block, sp and sn carry
-156.0 and 154.2 fF of it, and sp to resp and sn to resn 16.9 and 17.1 fF. In the array, about 0.53 fF a
+163.3 and 160.6 fF of it, and sp to resp and sn to resn 17.0 fF each (run H). In the array, about 0.53 fF a
 unit lies between the two plates, mostly the fringe of the top plate to its own bottom plate, and 0.63 to
 0.65 fF on the single units c0 and c1.
 
-The stage1 bench on the extracted block (`signoff sim signoff/mdac1.toml stage1 --corner C`, extracted, 243
-to 254 CPU-seconds a corner) gives:
+The stage1 bench on the extracted block (the mdac1 configuration in run H, extracted) gives:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| settle_ns | 24.8 | 29.7 | 26.1 | at most 42 |
-| gain (V/V) | 3.756 | 3.751 | 3.709 | 3.2 to 3.9 |
-| cal_step_lsb | 31.99 | 31.74 | 31.95 | 31 to 33 |
+| settle_ns | 23.4 | 32.8 | 16.3 | at most 42 |
+| gain (V/V) | 3.720 | 3.720 | 3.699 | 3.2 to 3.9 |
+| cal_step_lsb | 31.95 | 31.51 | 31.85 | 31 to 33 |
 
-The schematic gave 18.8, 26.0 and 13.7 ns. We ran the deck that signoff wrote in plain ngspice with some of
+The extraction costs the settling much more than the schematic suggests: with the same amplifier the
+schematic settles in 12.6, 20.7 and 9.5 ns (stage-1 decks without the threshold search). The extracted
+DAC switching reaches the plates about 4 ns later and kicks the output about 0.75 V the wrong way before
+the amplifier responds, and the tail then slews. The analysis below was made on the tail-less amplifier.
+Its schematic gave 18.8, 26.0 and 13.7 ns. We ran the deck that signoff wrote in plain ngspice with some of
 the extracted wiring capacitors taken out. At ss_cold the netlist without the wiring of the decode outputs
 settles in 25.8 ns, so that wiring makes the whole difference there: the decode cell drives en and enb
 with a NAND and an inverter of 1 um devices. At ff_hot it costs 3.0 ns, the wiring of the plate,

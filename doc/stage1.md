@@ -2,7 +2,7 @@
 
 Stage 1 is a 2.5-bit non-flip-around MDAC with bottom-plate sampling. Each side samples the input through
 one bootstrapped switch onto 128 unit capacitors, and a telescopic amplifier of deliberately low gain
-(33 to 39 dB) drives the residue G1·(Vin - D1·Vref/4) into stage 2 with G1 of 3.6 to 3.76. The same
+(35 to 40 dB) drives the residue G1·(Vin - D1·Vref/4) into stage 2 with G1 of 3.68 to 3.74. The same
 array is the calibration DAC, and a group of four further units supplies the calibration step.
 
 ## Blocks
@@ -93,8 +93,7 @@ common-mode error onto the load gates, scaled by its capacitor share, so the out
 only when vref is the load bias that the pair current asks for. A replica cannot give that bias. The PMOS
 replica is a plain diode, because a low-Vt PMOS at 125 C has only about 0.23 V of Vsg, too little to stack
 a cascode under its gate, and its Vsd is then its Vsg (0.62 V at ss_cold, 0.22 V at ff_hot) while the loads
-run at 0.1 to 0.35 V. With the diode as the reference, before the tail was added, the output common mode
-sat at 0.84 V at ss_cold and 0.99 V at ff_hot (see the failure note on the stage-1 output common mode).
+run at 0.1 to 0.35 V.
 
 A slow loop therefore sets vref. The 400 kohm resistor across the outputs is split in two, and its middle
 cmx is the output common mode. XChs tracks cmx through the CMFB sharing phase and holds its value at the
@@ -217,8 +216,7 @@ step of 30.91 LSB (doc/crossings.md).
 
 With the tail the amplifier draws about 0.48 mA at tt: 411 uA in the tail, 28 uA in each replica branch,
 IB in XMbias and IB/4 in the reference loop (device currents of the stage-1 deck, schematic). The
-tail-less amplifier drew 225 uA. The converter's analog power at tt is 2.42 mW in run H, against 2.15 mW
-in run F before the tail.
+converter's analog power at tt is 2.42 mW (run H).
 
 ## Sampling network
 
@@ -240,10 +238,10 @@ the ff_hot spectrum. It then takes about 11 minutes a corner on a loaded machine
 | sfdr_db | 76.8 | 72.7 | 78.5 | at least 66 (stretch) |
 | sample_amplitude_v | 0.7084 | 0.7123 | 0.7050 | 0.713 applied |
 
-These are from the sampler testbench in run H. The tail-less amplifier gave 80.3, 85.5 and 82.1 dB, so
-ss_cold lost 12.8 dB. vsum now sits near 0.78 V there, where the summing-node switches have little
-overdrive and their on-resistance moves with the signal current through the top plates. That is the
-likely cause, and it has not been traced. The stretch row still holds with 6.7 dB to spare. A 64-sample record at 4.84 MHz with the default tolerance
+These are from the sampler testbench in run H. At ss_cold vsum sits near 0.78 V, where the summing-node
+switches have little overdrive and their on-resistance moves with the signal current through the top
+plates. That is the likely reason why ss_cold is lowest, and it has not been traced. The stretch row holds
+with 6.7 dB to spare there. A 64-sample record at 4.84 MHz with the default tolerance
 gave 81.0 dB at tt before the tail.
 
 ## Noise
@@ -301,8 +299,7 @@ At ff, 125 C, 1.62 V, output common mode 0.902 V:
 The tail sits at the edge of saturation at both points, as intended, and its headroom grows with the
 input common mode at 0.85 V and shrinks at 0.95 V. At ff, 125 C, 1.62 V the PMOS cascode keeps only 22 mV
 of margin at the common mode, so the top of the swing compresses there, which is part of the cubic term
-that calibration removes (the calibration step at that crossing is on the pending list). The branch
-current is about 2.3 times that of the tail-less amplifier at ss_cold and 1.5 times at ff, 125 C, 1.62 V.
+that calibration removes (the calibration step at that crossing is on the pending list).
 
 ## Power-down and preset
 
@@ -319,9 +316,8 @@ PRESET holds the outputs at VCM, the summing nodes at vsum and vctl at its refer
 PRESET starts settled. IB alone charges the summing nodes, which takes about 0.6 us at ss_cold, about
 0.2 us before PRESET ends (a run of the design review of the tail).
 
-With the tail, the whole stage-1 testbench at ff, 1.98 V, 125 C draws 1.834 uA in PD against 1.846 uA
-for the tail-less amplifier (a run of the design review of the tail). VDDA current in PD of each stage-1
-block before the tail, with the clocks low and PRESET high (a 2 us transient of the
+The whole stage-1 testbench at ff, 1.98 V, 125 C draws 1.834 uA in PD (a run of the design review of
+the tail). VDDA current in PD of each stage-1 block before the tail was added, with the clocks low and PRESET high (a 2 us transient of the
 power-down scratch deck built from the loops testbench, averaged over its last 0.5 us, schematic):
 
 | Block | ff, 1.98 V, 125 C | tt, 1.8 V, 125 C | ss, 1.62 V, 125 C | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C |

@@ -34,3 +34,10 @@ reversed three times at 1.42 us, and without it the wake-up run at ff_hot still 
 220 ns, where the delayed PD edge falls into the bias start. The wake-up testbench therefore keeps the
 logic's inputs at 50 ps and trtol at 1. The staircase, sine and power-down testbenches take the delay and
 xtrtol = 7, and a reversal in any of them voids its run in sign-off, so a new one cannot pass unseen.
+
+## Staircase with the stage-1 tail
+
+With the tail under the stage-1 pair, the staircase runs of `.ci/run` at ss_cold and ff_hot stepped back
+behind the logic 20 ns after PHI1 rose, where the delayed edges reach Icarus, and a rerun at trtol 1 with
+the 20 ns delay reversed 40 and 15 times. The staircase testbench now gives the logic its inputs at once
+and keeps trtol at 1, as the wake-up testbench does, and run H of `.ci/run` had no reversal at any corner.

@@ -26,9 +26,8 @@ the 4 um low-Vt summing-node switches no longer settled them within p1 (doubling
 extraction gave 31.4 LSB). The tail is slew-limited, unlike the tail-less pair, and the extracted DAC
 switching kicks the output about 0.75 V the wrong way before the amplifier responds.
 
-Fix: the tail is 140 um in 8.75 um fingers (about 40 IB) and the summing-node switches are 8 um. The
-extracted block then settles in 20.9 to 33.4 ns over tt, ss_cold, ss at 1.62 V and 125 C, ff at 1.62 V and
-125 C and ss at 1.98 V and -40 C, with the input common mode at 0.85 and 0.95 V, and the calibration step
-at ss_cold is 31.37 LSB (stage-1 decks of the stage1 testbench without the threshold search, on the
-extraction from `signoff run signoff/mdac1.toml`). The stage-1 current is about twice that of the tail-less
-amplifier.
+Fix: the tail is 140 um in 8.75 um fingers (40 to 50 IB) and the summing-node switches are 8 um. In run H
+of `.ci/run` the extracted block settles in 23.4, 32.8 and 16.3 ns at tt, ss_cold and ff_hot, in 17.0 to
+32.8 ns with the input common mode at 0.85 and 0.95 V at those corners, and in 28.2 and 31.7 ns at ss,
+1.62 V, 125 C. The calibration step at ss_cold is 31.51 LSB, and the stage-1 amplifier draws about twice
+the current of the tail-less one.
