@@ -14,29 +14,33 @@ def run(tmp_path, text, *options):
                           capture_output=True, text=True)
 
 
-def full_values():
-    # every row of the configuration once at tt, with a value that no row mistakes for another
+def row_names():
     import tomllib
-    rows = []
+    names = []
     for path in ("signoff/brolift.limits.toml", "signoff/brolift.toml"):
         with open(ROOT / path, "rb") as handle:
-            rows += [spec["name"] for spec in tomllib.load(handle).get("spec", [])]
-    return rows
+            names += [spec["name"] for spec in tomllib.load(handle).get("spec", [])]
+    return names
 
 
-def test_the_worst_value_of_a_corner_is_printed(tmp_path):
-    rows = full_values()
-    text = HEADER + "".join(f"{name},tt,1,x,layout\n" for name in rows if name != "residue_settling")
-    text += "residue_settling,ss_cold,30.5,ns,layout\nresidue_settling,ss_cold,33.25,ns,layout\n"
+SETTLING_ROW = "| First-stage residue within 0.05% of full scale of its final value, from the amplification edge |"
+
+
+def settling_line(tmp_path, first, second):
+    text = HEADER + "".join(f"{name},tt,1,x,layout\n" for name in row_names() if name != "residue_settling")
+    text += f"residue_settling,ss_cold,{first},ns,layout\nresidue_settling,ss_cold,{second},ns,layout\n"
     result = run(tmp_path, text)
     assert result.returncode == 0, result.stderr
-    line = next(l for l in result.stdout.splitlines() if l.startswith("| First-stage residue within 0.05% of full scale of its final value, from the amplification edge |"))
-    assert "|  | 33.25 |  |" in line
+    return next(line for line in result.stdout.splitlines() if line.startswith(SETTLING_ROW))
+
+
+def test_the_worst_value_of_a_corner_is_printed_in_either_order(tmp_path):
+    assert "|  | 33.25 |  |" in settling_line(tmp_path, 30.5, 33.25)
+    assert "|  | 33.25 |  |" in settling_line(tmp_path, 33.25, 30.5)
 
 
 def test_a_row_without_values_fails_unless_named(tmp_path):
-    rows = full_values()
-    text = HEADER + "".join(f"{name},tt,1,x,layout\n" for name in rows if name != "wakeup")
+    text = HEADER + "".join(f"{name},tt,1,x,layout\n" for name in row_names() if name != "wakeup")
     refused = run(tmp_path, text)
     assert refused.returncode == 1
     assert "wakeup" in refused.stderr
