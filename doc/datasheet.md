@@ -162,7 +162,7 @@ doc/calibration.md gives the arithmetic and the engine's registers.
 
 ## Curves
 
-The model curves come from `make model-plots` on the committed parameter files (model/params, written
+The model curves come from `make model-plots` at commit 20bbcbc on the committed parameter files (model/params, written
 by `make model-params` from the block simulations of the extracted stage 1 and the schematic back end,
 sampling network included), with 4096-point records at bin 2007. Calibrated against start
 coefficients:

@@ -55,7 +55,7 @@ step (50 mV at the input, 32 LSB), and cal_down low does the opposite and raises
 
 ## Amplifier
 
-A regular-Vt tail sets the pair current, about 40 IB in all. The pair's gates are the summing nodes, which
+A regular-Vt tail sets the pair current, 40 to 50 IB in all. The pair's gates are the summing nodes, which
 sample vsum in p1 and hold their common mode by charge in p2. The plates that sampled the input move in p2 to
 references centred on 0.9 V, so an input common mode of 0.85 or 0.95 V moves the summing nodes about 37 mV
 up or down, and the tail keeps the pair's gm through that. vsum is the gate of a regular-Vt diode that takes
@@ -70,7 +70,7 @@ failure note on stage-1 settling with a high input common mode).
 | Device | Type | W/L (um) | Role |
 |---|---|---|---|
 | XM1, XM2 | nfet_01v8_lvt | 60/0.15 | input pair, about 20 IB a side |
-| XMt | nfet_01v8 | 140/0.15 | tail, gate at vsum |
+| XMt1 to XMt8 | nfet_01v8 | 17.5/0.15 each, 140 in all | tail, gate at vsum |
 | XM3, XM4 | nfet_01v8_lvt | 36/0.15 | NMOS cascodes, gate at ib |
 | XM5, XM6 | pfet_01v8_lvt | 100/0.35 | PMOS cascodes |
 | XM7, XM8 | pfet_01v8_lvt | 100/0.35 | loads, gate at vctl |
@@ -82,7 +82,7 @@ failure note on stage-1 settling with a high input common mode).
 | XChs | MIM | 0.2 pF | tracks cmx in the sharing phase and holds its last value |
 | XMea1, XMea2 | nfet_01v8_lvt | 4/3 | reference-loop amplifier pair, held cmx against VCM |
 | XMep1, XMep2 | pfet_01v8_lvt | 64/2 | its mirror on VDDA, wide so the output reaches within 0.12 V of VDDA at ff_hot |
-| XMet1, XMet2 | nfet_01v8 | 2.4/0.15, stacked | its tail, IB/3 from vsum |
+| XMet1, XMet2 | nfet_01v8 | 1.8/0.15 each, stacked | its tail, IB/4 from vsum |
 | XCref | MIM | 1 pF | holds the CMFB reference vref |
 | XMhd1 to XMhd10 | pfet_01v8 | 30/0.25 each, 300 in all | regular-Vt header of the PMOS loads, off in PD |
 | XMhdr1, XMhdr2 | pfet_01v8 | 30/0.25 each, 60 in all | regular-Vt header of the replicas, off in PD |
@@ -107,7 +107,7 @@ at about twice the loads' current density so that it starts near the bias that t
 loop still starts 140 to 186 mV low at ss_cold and 31 to 96 mV high at ff_hot, and from the fifth
 conversion the error stays within 21.1 mV at ss_cold and 0.85 V and within 16.8 mV elsewhere (s1_cm,
 extracted). The logic marks words valid from the tenth rising edge after PRESET falls, whose word is that
-fifth conversion. The amplifier draws IB/3 through
+fifth conversion. The amplifier draws IB/4 through
 its mirror on VDDA, and in PD its tail is off and vref is pulled to VDDA. At ff, 1.98 V and 125 C in PD
 its mirror then carries 1.2 nA and its tail 2.4 nA (a copy of the powerdown deck at ff_hot and 125 C
 that saves those device currents, schematic).
