@@ -114,7 +114,8 @@ stage 1 gave eight pairs within 0.62% of the model's prediction and every residu
 
 Run H took 259 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 47 minutes of wall
 time on 8 cores with nothing else running, against the 190 CPU-minutes that CI may use with the model
-and the flow. The breakdown by testbench was not recorded. The staircase and wake-up testbenches keep
+and the flow. Run I, `.ci/run` on commit e206101 with the same circuits and testbenches, gave the same
+figures in 290 CPU-minutes and 50 minutes. The breakdown by testbench was not recorded. The staircase and wake-up testbenches keep
 ngspice's trtol at 1 with the logic's inputs at once, because with the stage-1 tail the staircase
 stepped back behind the logic with its inputs 20 ns late. The sine and power-down testbenches keep trtol
 at 7. The budget stays on the pending list.
