@@ -49,9 +49,9 @@ The reference paper's equation (30) adds its update, because its error has the o
 | STEP_WEIGHT | 128 | W in 12-bit LSB |
 | PRBS_SEED | 127 | first level of every calibration |
 
-One frame of the linear update alone removes about 0.88 2^-k1 of an eta1 error (G1 = 3.756, x1 near
-60 units), so the coarse steps take a 5% error below 0.5% in the first 32 frames and the fine steps then
-settle it and average the pattern noise of the pairs. x1 and x3 have the same sign in every pair, so
+One frame of the linear update alone removes about 0.88 2^-k1 of an eta1 error (G1 = 3.756 of the
+typical development file, x1 near 60 units), so the coarse steps take a 5% error below 0.5% in the first
+32 frames and the fine steps then settle it and average the pattern noise of the pairs. x1 and x3 have the same sign in every pair, so
 the two updates are coupled, and the first coarse frames swing eta3 by up to 0.035 before it settles
 (the trace of `--gain-offset-pct 5 --trace FILE`).
 
