@@ -51,9 +51,9 @@ The reference paper's equation (30) adds its update, because its error has the o
 
 One frame of the linear update alone removes about 0.88 2^-k1 of an eta1 error (G1 = 3.756 of the
 typical development file, x1 near 60 units), so the coarse steps take a 5% error below 0.5% in the first
-32 frames and the fine steps then settle it and average the pattern noise of the pairs. x1 and x3 have the same sign in every pair, so
-the two updates are coupled, and the first coarse frames swing eta3 by up to 0.035 before it settles
-(the trace of `--gain-offset-pct 5 --trace FILE`).
+32 frames and the fine steps then settle it and average the pattern noise of the pairs. x1 and x3 have
+the same sign in every pair, so the two updates are coupled, and the first coarse frames swing eta3 by up
+to 0.035 before it settles (the trace of `--gain-offset-pct 5 --trace FILE`).
 
 The update of a frame is caught in candidate registers at the rising edge after the stepped sample
 of its last pair leaves the stage-A register, and written two edges later. Both samples of a pair are

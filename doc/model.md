@@ -94,7 +94,8 @@ was before its tail was added. Its capacitors are the drawn units of 7.8 fF, and
 capacitance on each summing node, which with s1_a0 = 83.2 (38.4 dB, loops testbench at tt then) gives
 G1 = 3.756, the gain that the stage-1 transfer fit at tt gave then. s1_k3 gives that fit's eta3 of
 0.00008. The fit of the present stage 1 at tt gives a gain of 3.718 and an eta3 of 0.00031
-(stage1_transfer, commit 20bbcbc); the file was not brought to it. The thresholds are the tt row of
+(stage1_transfer on the extracted stage-1 MDAC,
+commit 20bbcbc); the file was not brought to it. The thresholds are the tt row of
 benches/stage1_thresholds.csv (+-103, +-309 and +-507 mV, as the converter shows them) moved by draws of
 about one comparator sigma (4.7 mV). The later stages lose gain to their open-loop gains of 66.0, 65.8
 and 64.7 dB (loops testbench at tt) with a feedback factor of 0.44, and the harmonics give the sampler's
