@@ -2,8 +2,8 @@
 
 **Seen.** In PRESET at ss_cold the extracted stage-1 MDAC put the PMOS cascode bias vbp at 0.815 V and
 the replica diode vrd at 0.981 V, where the schematic gives 0.643 V and 0.934 V (the s1_cm deck of
-run H with a constant input, read at 95 ns). The reference loop therefore starts 70 mV from its final value on the extracted block
-and 11 mV on the schematic.
+run H with a constant input, read at 95 ns). The reference loop therefore starts 70 mV from its final
+value on the extracted block and 11 mV on the schematic.
 
 **Cause.** The schematic netlists several devices of brolift_s1_ota as one wide finger, and the layout
 draws them as narrower fingers, which LVS merges. The kit's models are binned by finger width, and at
