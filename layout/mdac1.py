@@ -377,15 +377,32 @@ SWITCH_PINS = {}
 
 
 def read_devices(path):
+    # A device netlisted as its fingers (XMname_f1, XMname_f2, ...) is drawn as one device of that
+    # many fingers; the fingers must share their nets, model, width and length.
     devices = []
+    by_name = {}
     for line in open(path).read().replace("\n+", " ").splitlines():
         words = line.split("$")[0].split()
         if not words or not words[0].upper().startswith("XM"):
             continue
         name, drain, gate, source, bulk, model = words[:6]
         values = dict(word.split("=") for word in words[6:] if "=" in word)
-        devices.append({"name": name, "d": drain, "g": gate, "s": source, "b": bulk, "model": model,
-                        "w": float(values["w"]), "l": float(values["l"])})
+        device = {"name": name, "d": drain, "g": gate, "s": source, "b": bulk, "model": model,
+                  "w": float(values["w"]), "l": float(values["l"])}
+        unit = re.fullmatch(r"(XM\w+)_f\d+", name)
+        if unit:
+            device["name"] = unit.group(1)
+            first = by_name.get(device["name"])
+            if first:
+                same = all(first[k] == device[k] for k in ("d", "g", "s", "b", "model", "l"))
+                if not same or abs(first["finger"] - device["w"]) > 1e-9:
+                    raise ValueError(f"{name} differs from the other fingers of {device['name']}")
+                first["w"] += device["w"]
+                first["nf"] += 1
+                continue
+            device.update(finger=device["w"], nf=1)
+            by_name[device["name"]] = device
+        devices.append(device)
     return devices
 
 
@@ -446,7 +463,7 @@ def stripe(cell, x, y, devices, outside, order=None):
     for kind, group in stripe_tiers(devices):
         top_of_group = cursor
         for device in group:
-            count = finger_count(device["w"])
+            count = device.get("nf") or finger_count(device["w"])
             vt = "lvt" if device["model"].endswith("lvt") else "svt"
             shapes = mosfet(cell, x + 0.65, cursor, kind, device["w"], device["l"], nf=count, vt=vt,
                             bulk=True, gate_side="right")
