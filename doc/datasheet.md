@@ -35,7 +35,7 @@ in power. The output is a 12-bit word whose upper ten bits are the 10-bit code.
 
 The input common mode may sit anywhere in VCM +-50 mV. The s1_cm testbench holds every stage-1 and
 stage-2 decision threshold inside its redundancy over that range with a 30 mV 3-sigma comparator
-offset at every corner. The stage-1 output common mode then stays within 21.1 mV of VCM at every corner,
+offset at every corner. The stage-1 output common mode then stays within 22.5 mV of VCM at every corner,
 against the 20 mV that the design aims at (see Limitations). The residue settles within 42 ns over the
 whole range, and at ss, 1.62 V, 125 C as well.
 
@@ -148,35 +148,38 @@ doc/calibration.md gives the arithmetic and the engine's registers.
 
 - The back end resolves the residue in steps of 2^-7 Vref, 1.076 LSB of the 10-bit code at the input
   for a stage-1 gain of 3.718, so the 10-bit code misses about 6% of its codes (65 at tt), where the DNL
-  is -1. The INL stays within 1.8 LSB after calibration on the model.
+  is -1. The INL stays within 1.4 LSB after calibration on the model.
 - The stage-1 output common mode misses its 20 mV window at ss_cold with a 0.85 V input common mode
-  (21.1 mV, run H, extracted stage 1). The decision thresholds still keep their margins there.
+  (22.5 mV, run L, extracted stage 1). The decision thresholds still keep their margins there.
 - At ss_cold the stage-1 CMFB reference loop keeps wandering, and a DC input that lies on a decision of
   the back end gives a word that toggles between two words one back-end step apart (5 units of the
   12-bit word in the wake-up testbench of run H), so the wake-up test at ss_cold finds no settled word.
   tt and ff_hot wake in 1.85 us.
-- The sampling network's SFDR is lowest at ss_cold, 72.7 dB (run H), against the 66 dB it aims at.
+- The sampler testbench gives the sampling network 72.9 to 82.7 dB SFDR over the corners (run L), with the
+  summing-node switches as drawn. For the earlier 2 um fingers it read 61 dB at ss_cold where the whole
+  converter gave 47 dB, so it reads the sampling distortion of the converter low, by an amount not traced.
+  CI converts the transistor sine at tt alone.
 - The bootstrap's largest device voltage reaches 2.027 V at ff_hot, against the 1.98 V of the supply.
 - The step group carries about 0.5% more capacitance than four units of the sampling array on the
   extracted layout, so calibration leaves the gain coefficient about 0.4% low.
 
 ## Curves
 
-The model curves come from `make model-plots` at commit 20bbcbc on the committed parameter files (model/params, written
+The model curves come from `make model-plots` at commit 54416ff on the committed parameter files (model/params, written
 by `make model-params` from the block simulations of the extracted stage 1 and the schematic back end,
 sampling network included), with 4096-point records at bin 2007. Calibrated against start
 coefficients:
 
 | Corner | SNDR, 12-bit word | SNDR, 10-bit code | Coefficient error after calibration |
 |---|---|---|---|
-| tt | 58.5 dB (58.6 dB at start) | 56.6 dB (56.7 dB at start) | 0.45% |
-| ss_cold | 57.9 dB (55.5 dB at start) | 56.3 dB (54.5 dB at start) | 0.32% |
-| ff_hot | 57.7 dB (58.7 dB at start) | 56.2 dB (56.8 dB at start) | 0.62% |
+| tt | 58.2 dB (58.2 dB at start) | 56.5 dB (56.5 dB at start) | 0.52% |
+| ss_cold | 58.4 dB (55.9 dB at start) | 56.6 dB (54.8 dB at start) | 0.33% |
+| ff_hot | 57.5 dB (58.7 dB at start) | 56.1 dB (56.7 dB at start) | 0.66% |
 
-At tt and ff_hot the start coefficients already fit, and calibration lowers the SNDR by 0.1 and 1.1 dB,
-because the step group is about 0.5% heavier than its nominal weight (see Limitations). The ramp
-histogram after calibration at tt gave 65 missing codes of the 10-bit code, a DNL of -1 there and an
-INL within 1.78 LSB.
+At tt and ff_hot the start coefficients already fit, and calibration leaves the SNDR at tt and lowers it
+by 1.2 dB at ff_hot, because the step group is about 0.5% heavier than its nominal weight (see
+Limitations). The ramp histogram after calibration at tt gave 65 missing codes of the 10-bit code, a DNL
+of -1 there and an INL within 1.38 LSB.
 
 The transistor curves come from run H: the spectrum of the 100-sample sine at tt, the staircase error at
 the start coefficients at every corner (before calibration), and the full-scale residue of stage 1 after

@@ -125,22 +125,28 @@ nothing either.
 | Cell | KLayout DRC | Magic DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
 | brolift_s1_array | clean | clean | 176 devices, 16 ports match | 3,389 | 460 |
-| brolift_s1_switch | clean | clean | 196 devices, 52 ports match | 11,242 | 1,673 |
+| brolift_s1_switch | clean | clean | 248 devices match | 11,242 | 1,677 |
 | brolift_s1_ota | clean | clean | 103 devices, 17 ports match | 10,902 | 1,360 |
-| brolift_mdac1 | clean | clean | 651 devices, 52 ports match | 44,973 | 3,977 |
+| brolift_mdac1 | clean | clean | 362 devices match | 44,973 | 3,982 |
 
-The wiring figure is the capacitance that Magic extracts besides the devices. In the block, sp and sn carry
-163.3 and 160.6 fF of it, and sp to resp and sn to resn 17.0 fF each (run H). In the array, about 0.53 fF a
-unit lies between the two plates, mostly the fringe of the top plate to its own bottom plate, and 0.63 to
-0.65 fF on the single units c0 and c1.
+The switch cell and the block were checked again at commit 54416ff, after the summing-node switches became
+four 4 um fingers; their device counts are those that netgen prints once it has merged parallel fingers.
+The wiring figure is the capacitance that Magic extracts besides the devices. In the block, sp and sn
+carry 164.7 and 162.0 fF of it, and sp to resp and sn to resn 17.0 fF each (the extraction of `signoff run
+signoff/mdac1.toml` at 54416ff). In the array, about 0.53 fF a unit lies between the two plates, mostly
+the fringe of the top plate to its own bottom plate, and 0.63 to 0.65 fF on the single units c0 and c1.
 
-The stage1 bench on the extracted block (the mdac1 configuration in run H, extracted) gives:
+The stage1 bench on the extracted block (`signoff run signoff/mdac1.toml` at commit 54416ff) gives:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| settle_ns | 23.4 | 32.8 | 16.3 | at most 42 |
-| gain (V/V) | 3.720 | 3.720 | 3.699 | 3.2 to 3.9 |
-| cal_step_lsb | 31.95 | 31.51 | 31.85 | 31 to 33 |
+| settle_ns | 25.3 | 34.4 | 18.1 | at most 42 |
+| gain (V/V) | 3.718 | 3.717 | 3.699 | 3.2 to 3.9 |
+| cal_step_lsb | 31.99 | 31.58 | 31.87 | 31 to 33 |
+
+The summing-node switches of four 4 um fingers add 1.7 to 1.9 ns to the 23.4, 32.8 and 16.3 ns that four
+2 um fingers gave, with the larger kick that they give vsum, the gate of the tail, when they open (failure
+note on the summing-node switches at ss_cold).
 
 The extraction costs the settling much more than the schematic suggests: with the same amplifier the
 schematic settles in 12.6, 20.7 and 9.5 ns (stage-1 decks without the threshold search). The extracted

@@ -66,58 +66,58 @@ value of six MIM units spread over the array, and the script fails if they diffe
 
 ## Figures
 
-The figures come from `make model-params` at commit 20bbcbc, which runs `signoff sim
+The figures come from `make model-params` at commit 54416ff, which runs `signoff sim
 signoff/brolift.toml model_params --corner C` at tt, ss_cold and ff_hot, with the extracted stage-1
 MDAC and every other block on the schematic, and writes model/params. The fit scatter and the steps
 are from the runs' command logs.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| s1_c_p_b1, s1_c_n_b1 (fF) | 134.02, 134.30 | 162.13, 162.56 | 109.80, 109.99 |
-| s1_c_p_b7, s1_c_n_b7 (fF) | 133.72, 133.99 | 161.83, 162.25 | 109.50, 109.68 |
-| s1_c_p_c8, s1_c_p_c0 (fF) | 67.140, 8.460 | 81.194, 10.217 | 55.030, 6.946 |
-| s1_c_p_st, s1_c_n_st (fF) | 33.691, 33.766 | 40.716, 40.830 | 27.638, 27.689 |
-| s1_c_p_cf, s1_c_n_cf (fF) | 268.84, 268.30 | 325.45, 323.79 | 220.39, 220.46 |
-| s1_c_p_x, s1_c_n_x (fF) | 138.3, 136.9 | 138.5, 138.6 | 138.7, 136.5 |
-| s1_a0 (V/V) | 79.41 | 64.79 | 78.26 |
-| s1_k3 (1/V²) | 0.00228 | 0.00229 | 0.00330 |
-| s1_vos (mV) | -0.628 | -1.201 | -1.239 |
-| stage-1 fit scatter (uV rms) | 86 | 916 | 93 |
-| step at level 1, level 127 (LSB) | 31.90, 31.96 | 32.26, 31.57 | 31.85, 31.88 |
-| gain of the charge equation, ±50 mV | 3.7333 | 3.6863 | 3.7178 |
+| s1_c_p_b1, s1_c_n_b1 (fF) | 134.02, 134.30 | 162.12, 162.57 | 109.80, 109.99 |
+| s1_c_p_b7, s1_c_n_b7 (fF) | 133.72, 134.00 | 161.82, 162.26 | 109.50, 109.68 |
+| s1_c_p_c8, s1_c_p_c0 (fF) | 67.137, 8.460 | 81.189, 10.216 | 55.028, 6.946 |
+| s1_c_p_st, s1_c_n_st (fF) | 33.689, 33.768 | 40.714, 40.833 | 27.637, 27.691 |
+| s1_c_p_cf, s1_c_n_cf (fF) | 268.85, 268.30 | 325.45, 323.78 | 220.39, 220.46 |
+| s1_c_p_x, s1_c_n_x (fF) | 143.8, 142.4 | 144.2, 144.3 | 144.1, 141.8 |
+| s1_a0 (V/V) | 80.98 | 64.93 | 78.25 |
+| s1_k3 (1/V²) | 0.00235 | 0.00194 | 0.00335 |
+| s1_vos (mV) | -0.538 | -1.014 | -1.149 |
+| stage-1 fit scatter (uV rms) | 137 | 902 | 143 |
+| step at level 1, level 127 (LSB) | 31.91, 31.94 | 32.29, 31.60 | 31.92, 31.80 |
+| gain of the charge equation, ±50 mV | 3.7372 | 3.6863 | 3.7167 |
 | s1_thr_1, _2, _3 (mV) | -506.4, -307.1, -102.6 | -500.4, -298.9, -90.6 | -500.4, -299.6, -99.6 |
 | s1_thr_4, _5, _6 (mV) | 102.6, 307.1, 506.4 | 90.6, 298.9, 499.6 | 99.6, 299.6, 500.4 |
-| s1_skew_ps | 23.7 | 38.9 | 7.6 |
-| s1_noise_uv | 309 | 265 | 145 |
+| s1_skew_ps | 23.7 | 39.0 | 7.6 |
+| s1_noise_uv | 309 | 266 | 146 |
 | s2, s3, s4 gain | 2.0003, 2.0006, 1.9977 | 1.9966, 1.9960, 1.9941 | 2.0018, 2.0020, 1.9966 |
 | s2, s3, s4 k3 (1/V²) | -0.0036, -0.0045, 0.0010 | 0.0096, 0.0122, 0.0175 | -0.0135, -0.0126, -0.0057 |
 | s2, s3, s4 vos (mV) | 0.209, 0.244, 0.345 | 0.238, 0.285, 0.338 | 0.175, 0.256, 0.334 |
 | s2, s3, s4 fit scatter (uV rms) | 113, 135, 195 | 147, 175, 203 | 93, 128, 190 |
 | s2, s3, s4 noise (uV) | 658, 836, 1032 | 555, 685, 820 | 829, 1079, 1363 |
-| samp_hd2 (1/V) | -2.46e-05 | -3.74e-04 | 7.01e-06 |
-| samp_hd3 (1/V²) | 2.85e-04 | -2.41e-03 | 3.19e-04 |
+| samp_hd2 (1/V) | 2.16e-05 | -2.91e-04 | 3.75e-06 |
+| samp_hd3 (1/V²) | 8.04e-04 | -1.35e-03 | 1.62e-04 |
 
 ## Cost
 
-CPU seconds of each deck in the same runs, one deck at a time (`--jobs 1`), on a machine shared with
-other simulations, which can raise a figure by half:
+CPU seconds of each deck in the same runs, two decks at a time (the default `--jobs 2`), on a machine
+shared with other simulations, which can raise a figure by half:
 
 | Deck | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion | 90 | 77 | 79 |
-| sampler | 215 | 192 | 206 |
-| amplifier | 12 | 10 | 7 |
-| back_end | 41 | 41 | 40 |
-| thresholds | 17 | 20 | 15 |
-| back_end_noise | 5 | 4 | 5 |
-| all decks | 379 | 343 | 352 |
+| conversion | 51 | 50 | 53 |
+| sampler | 83 | 82 | 85 |
+| amplifier | 6 | 5 | 3 |
+| back_end | 21 | 16 | 18 |
+| thresholds | 8 | 9 | 7 |
+| back_end_noise | 2 | 2 | 2 |
+| all decks | 170 | 163 | 168 |
 
 The runs do not meet the 90 CPU-seconds that a run may take in CI. The sampling network needs
 reltol = 1e-4, because at the default tolerance the held charge scatters by a few hundred
-microvolts, and at that tolerance its 10 clocks cost about 200 s. A run at the default tolerance
-took 110 s and moved samp_hd3 by 40%. The stage-1 conversions cost 7 to 10 s a clock of the
+microvolts, and at that tolerance its 10 clocks cost 80 to 200 s. A run at the default tolerance
+took 110 s and moved samp_hd3 by 40%. The stage-1 conversions cost 6 to 10 s a clock of the
 extracted MDAC with the real stage 2, and they need three clocks of settling ahead of the five
-that are fitted. Without the sampling network a run takes about 150 s.
+that are fitted. Without the sampling network a run took 80 to 150 s in these and earlier runs.
 
 ## Open points
 

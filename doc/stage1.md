@@ -63,9 +63,12 @@ IB, while the pair is low-Vt, so the summing nodes sit one threshold step above 
 is the tail's headroom: 45 to 140 mV over the corners and the input common mode, least at ss_cold with
 0.95 V, where the tail is near the edge of saturation. The diode is a resistor-biased cascode stack (IB
 through 21 kohm), which holds its drain near the pair's drains, because the 0.15 um devices change their
-current by more than two times between 0.3 and 1 V of Vds. The summing-node switches are 8 um wide, because
-vsum reaches 0.78 V at ss_cold, where 4 um switches no longer settled the summing nodes within p1 (see the
-failure note on stage-1 settling with a high input common mode).
+current by more than two times between 0.3 and 1 V of Vds. Each summing-node switch is four 4 um low-Vt
+fingers, netlisted as the fingers that the layout draws. vsum reaches 0.78 V at ss_cold, where the
+switches have about 0.2 V of overdrive: 4 um switches no longer settled the summing nodes within p1 (see
+the failure note on stage-1 settling with a high input common mode), and four 2 um fingers let the top
+plates follow the tracked input by tens of mV with a resistance that moves with them, which put a
+third-order error into the sampled charge (failure note on the summing-node switches at ss_cold).
 
 | Device | Type | W/L (um) | Role |
 |---|---|---|---|
@@ -235,14 +238,14 @@ the ff_hot spectrum. It then takes about 11 minutes a corner on a loaded machine
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| sfdr_db | 76.8 | 72.7 | 78.5 | at least 66 (stretch) |
-| sample_amplitude_v | 0.7084 | 0.7123 | 0.7050 | 0.713 applied |
+| sfdr_db | 72.94 | 82.67 | 77.37 | at least 66 (sampling_network_sfdr, and the stretch row) |
+| sample_amplitude_v | 0.7047 | 0.7100 | 0.7009 | 0.713 applied |
 
-These are from the sampler testbench in run H. At ss_cold vsum sits near 0.78 V, where the summing-node
-switches have little overdrive and their on-resistance moves with the signal current through the top
-plates. That is the likely reason why ss_cold is lowest, and it has not been traced. The stretch row holds
-with 6.7 dB to spare there. A 64-sample record at 4.84 MHz with the default tolerance
-gave 81.0 dB at tt before the tail.
+These are from the sampler testbench in run L, with the summing-node switches netlisted as the four 4 um
+fingers that the layout draws. With the four 2 um fingers drawn before, ss_cold gave 61.37 dB, which the
+schematic's single 8 um device had hidden (72.7 dB in run H): at 0.78 V of vsum those fingers let the top
+plates follow the tracked input. The rest of the schematic netlists its wide devices as one finger, so
+the other switches of the testbench are not as drawn (see signoff/pending).
 
 ## Noise
 
