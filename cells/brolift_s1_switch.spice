@@ -7,15 +7,15 @@
 
 * SUMMING-NODE SWITCHES
 * IB alone charges the summing nodes after PD, about 0.6 us at ss_cold.
-XMsum_n sum sumb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the width that drove 16 um of switch gates, for the same sampling edge on 32 um
+XMsum_n sum sumb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the 32 um of switch gates off about 0.6 ns after p1e at ss_cold
 XMsum_p sum sumb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the two switches on, inside p1e
 * Each switch is netlisted as the four 4 um fingers that the layout draws, because the kit bins
 * a finger apart from one wide device. vsum reaches 0.78 V at 1.62 V and -40 C, where a low-Vt
 * finger has 0.2 V of overdrive and its resistance doubles in 40 mV of top plate. While the
 * bottom plates track a 4.9 MHz input, the top plates move by that resistance times the
-* sampling current. Wider switches kick vsum, the tail's gate, harder when they open: 24 um
-* took 3.3 ns more to settle the residue, and 16 um 1.9 ns.
-XMsump_f1 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, four make 16 um, 0.61 kohm at vsum at ss_cold against 1.7 kohm for four 2 um fingers
+* sampling current. Their channel charge kicks vsum, the tail's gate, when they open, which
+* slows the residue's settling and limits their width.
+XMsump_f1 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, four make 16 um, 0.61 kohm at vsum at ss_cold: the top plates stay within about 10 mV of vsum at 4.9 MHz
 XMsump_f2 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
 XMsump_f3 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
 XMsump_f4 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger

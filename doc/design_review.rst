@@ -366,8 +366,8 @@ the extracted and schematic blocks, small loop and DC decks, and hand calculatio
 Cases that hold, from the same review: settling on the extracted block of 32.0 ns at ss_cold and 0.95 V,
 31.3 ns at ss, 1.62 V, 125 C and 0.95 V and 36.8 ns there with XMbias shifted by 3 sigma; gains of 3.59 to
 3.76; headroom at ss_cold and 0.95 V with the tail at 43 mV against a 55 mV Vdsat (triode, as stated), the
-pair at 153 mV and the PMOS loads and cascodes at 169 and 180 mV; at ff, 1.62 V, 125 C a calibration step of
-30.68 LSB on the schematic against 29.49 for the tail-less amplifier; summing-node switches of 976 ohm at
-ss_cold as one 8 um device (the last row); vsum up 0.2 us before PRESET ends after a power-down release at ss_cold; power-down current of the
-stage-1 testbench 1.834 uA at ff, 1.98 V, 125 C against 1.846 uA before; stage-1 loop margins of 111.8 and
-101.7 deg at ss_cold.
+pair at 153 mV and the PMOS loads and cascodes at 169 and 180 mV; at ff, 1.62 V, 125 C a calibration step
+of 30.68 LSB on the schematic against 29.49 for the tail-less amplifier; summing-node switches of 976 ohm
+at ss_cold as one 8 um device (the last row); vsum up 0.2 us before PRESET ends after a power-down release
+at ss_cold; power-down current of the stage-1 testbench 1.834 uA at ff, 1.98 V, 125 C against 1.846 uA
+before; stage-1 loop margins of 111.8 and 101.7 deg at ss_cold.

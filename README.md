@@ -36,8 +36,8 @@ sine on transistors at tt.
 
 ## Results
 
-Every figure below comes from ngspice, Icarus or the OpenROAD flow. Run H is `.ci/run` on a clean clone
-of commit 04a8352 with an empty HOME, which ran `make test` (234 passed) and `signoff run` on both
+Every figure below comes from ngspice, Icarus or the OpenROAD flow. Run L is `.ci/run` on a clean clone
+of commit 13e5ed7 with an empty HOME, which ran `make test` (238 passed) and `signoff run` on both
 configurations; the table is brolift's spec/table.md with its Status column made more precise. Signoff
 labels every row of brolift "on the schematic", because most blocks are schematic netlists. The rows
 whose testbenches hold brolift_mdac1 (stage1, adc_dc, adc_sine, wakeup, powerdown, s1_cm, s1_match and
@@ -46,22 +46,22 @@ built from block simulations at the same corner and mismatch sample, with the ex
 rest on the schematic, and without the sampling network's harmonics (see signoff/pending). The loop,
 noise, sampler, stress and comparator testbenches build their parts from schematic cells.
 
-Run H ended SIGNOFF OPEN for brolift: 45 of its 51 rows were met, every row missed stands on
+Run L ended SIGNOFF OPEN for brolift: 46 of its 52 rows were met, every row missed stands on
 signoff/pending, and the three planted faults (a reversed step in the decode cell, the sign of the LMS
 update, a three-unit step group in the drawing) were caught. The wake-up row has no value, because at
 ss_cold the word toggles between two words one back-end step apart and the testbench finds no settled
 word (doc/failures/wakeup-ss-cold-word-toggle.md); tt and ff_hot woke in 1.848 us. mdac1 ended SIGNOFF
-PASS: DRC in KLayout and Magic, LVS, extraction, residue settling on the extracted block alone (23.4, 32.8
-and 16.3 ns at tt, ss_cold and ff_hot) and the planted layout fault. The transistor sine at tt gave
-58.77 dB for the 12-bit word, 56.94 dB for the 10-bit code and 2.42 mW. The engine's own run through
-stage 1 gave eight pairs within 0.62% of the model's prediction and every residue within 1.03 mV.
+PASS: DRC in KLayout and Magic, LVS, extraction, residue settling on the extracted block alone (25.3, 34.4
+and 18.1 ns at tt, ss_cold and ff_hot) and the planted layout fault. The transistor sine at tt gave
+58.17 dB for the 12-bit word, 57.65 dB for the 10-bit code and 2.41 mW. The engine's own run through
+stage 1 gave eight pairs within 0.69% of the model's prediction and every residue within 1.53 mV.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
-| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 32.776 ns (ss_cold) | 16.26 to 32.776 | met with stage 1 extracted |
-| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7204 V/V (tt) | 3.6986 to 3.7204 | met with stage 1 extracted |
-| Stage 1 amplifier, differential loop phase margin | at least 55 deg | 100.78 deg (ff_hot) | 100.78 to 111.7 | met on the schematic |
-| Stage 1 amplifier, common-mode loop phase margin | at least 55 deg | 94.531 deg (ff_hot) | 94.531 to 101.48 | met on the schematic |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge | at most 42 ns | 34.44 ns (ss_cold) | 18.137 to 34.44 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain | at least 3.2, at most 3.9 V/V | 3.7177 V/V (tt) | 3.6989 to 3.7177 | met with stage 1 extracted |
+| Stage 1 amplifier, differential loop phase margin | at least 55 deg | 100.75 deg (ff_hot) | 100.75 to 111.68 | met on the schematic |
+| Stage 1 amplifier, common-mode loop phase margin | at least 55 deg | 94.391 deg (ff_hot) | 94.391 to 101.37 | met on the schematic |
 | Stage 2 amplifier, differential loop phase margin | at least 55 deg | 66.429 deg (ff_hot) | 66.429 to 76.749 | met on the schematic |
 | Stage 2 amplifier, common-mode loop phase margin | at least 55 deg | 102.24 deg (ss_cold) | 102.24 to 109.01 | met on the schematic |
 | Stage 3 amplifier, differential loop phase margin | at least 55 deg | 62.496 deg (ff_hot) | 62.496 to 71.683 | met on the schematic |
@@ -76,12 +76,12 @@ stage 1 gave eight pairs within 0.62% of the model's prediction and every residu
 | Stage 7 amplifier, common-mode loop phase margin | at least 55 deg | 106.2 deg (ss_cold) | 106.2 to 113.72 | met on the schematic |
 | Beta-multiplier reference within 5% of its final current, worst of supply ramps and power-down release | at most 2 us | 0.17231 us (ff_hot) | 0.058199 to 0.17231 | met on the schematic |
 | Power-down release to the first valid code | at most 2 us | no value (ss_cold found no settled word) | 1.848 us at tt and ff_hot | missed at ss_cold with stage 1 extracted |
-| Analog supply current in power-down at 125 C | at most 10 uA | 2.2772 uA (ff_hot temp=125) | 0.08672 to 2.2772 | met with stage 1 extracted |
-| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 1.5102 LSB (ss_cold) | 1.2037 to 1.5102 | met with stage 1 extracted |
-| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.773 dB (tt) | 58.773 to 58.773 | met with stage 1 extracted |
-| Active analog power at 10 MS/s | at most 11 mW | 2.4206 mW (tt) | 2.4206 to 2.4206 | met with stage 1 extracted |
-| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 56.675 dB (ff_hot sample 5) | 56.675 to 59.34 | met on the model, built from stage 1 extracted and the rest schematic |
-| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | 1.0535 % (ss_cold) | 0.33518 to 1.0535 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Analog supply current in power-down at 125 C | at most 10 uA | 2.2827 uA (ff_hot temp=125) | 0.086732 to 2.2827 | met with stage 1 extracted |
+| Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 2.5411 LSB (ss_cold) | 1.27 to 2.5411 | met with stage 1 extracted |
+| SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.166 dB (tt) | 58.166 to 58.166 | met with stage 1 extracted |
+| Active analog power at 10 MS/s | at most 11 mW | 2.4095 mW (tt) | 2.4095 to 2.4095 | met with stage 1 extracted |
+| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 57.006 dB (ff_hot sample 3) | 57.006 to 58.922 | met on the model, built from stage 1 extracted and the rest schematic |
+| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | 0.80363 % (ss_cold) | 0.36024 to 0.80363 | missed on the model, built from stage 1 extracted and the rest schematic |
 | Failures of the self-checking calibration-engine bench | at most 0 count | 0 count (tt) | 0 to 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 count | 0 count (tt) | 0 to 0 | met |
 | Setup slack, slow corner, 5% derate | at least 0 ns | 5.5545 ns (tt) | 5.5545 to 5.5545 | met |
@@ -89,36 +89,38 @@ stage 1 gave eight pairs within 0.62% of the model's prediction and every residu
 | Setup slack, fast corner, 5% derate | at least 0 ns | 8.7559 ns (tt) | 8.7559 to 8.7559 | met |
 | Hold slack, fast corner, 5% derate | at least 0 ns | 0.1952 ns (tt) | 0.1952 to 0.1952 | met |
 | Routing and antenna violations after detailed routing | at most 0 count | 0 count (tt) | 0 to 0 | met |
-| Input-referred noise, rms (.noise estimate) | at most 200 uV | 177.21 uV (tt) | 177.21 to 177.21 | met on the schematic (stretch) |
-| Sampling-network SFDR at 4.9 MHz | at least 66 dB | 72.75 dB (ss_cold) | 72.75 to 78.529 | met on the schematic (stretch) |
-| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.513 LSB (ss_cold) | 31.513 to 31.949 | met with stage 1 extracted |
-| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.69769 V (tt) | 0.68897 to 0.69769 | met with stage 1 extracted |
+| Input-referred noise, rms (.noise estimate) | at most 200 uV | 177.28 uV (tt) | 177.28 to 177.28 | met on the schematic (stretch) |
+| Sampling-network SFDR at 4.9 MHz | at least 66 dB | 72.936 dB (tt) | 72.936 to 82.666 | met on the schematic (stretch) |
+| Input-referred calibration step from stage-1 conversions of levels 1, 64 and 127, plain and stepped (nominal 32) | at least 31, at most 33 LSB | 31.578 LSB (ss_cold) | 31.578 to 31.99 | met with stage 1 extracted |
+| Largest stage-1 residue of those calibration conversions, inside Vref | at most 0.8 V | 0.69784 V (tt) | 0.6895 to 0.69784 | met with stage 1 extracted |
 | Over-range points at +-1.0 and +-1.05 FS whose word is not clipped with OVR set | at most 0 count | 0 count (tt) | 0 to 0 | met with stage 1 extracted |
+| SFDR of the charge that the stage-1 sampling network holds, 4.69 MHz at -1 dBFS | at least 66 dB | 72.936 dB (tt) | 72.936 to 82.666 | met on the schematic |
 | Largest voltage between two terminals of a stage-1 bootstrap device with a terminal on the boosted gate, the top or bottom plate of CB, the control node of XMtop or gate_x, which covers every switch leg, input at +1.05 FS | at most 1.98 V | 2.027 V (ff_hot) | 1.8707 to 2.027 | missed on the schematic |
 | Smallest margin of a stage-1 threshold inside its 100 mV of redundancy about the nominal, with mismatch | at least 0 mV | 85 mV (tt sample 8) | 85 to 93 | met on the schematic |
-| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.802 LSB (tt sample 3) | 31.802 to 31.995 | met with stage 1 extracted |
-| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7678 V/V (tt sample 1) | 3.657 to 3.7678 | met with stage 1 extracted |
+| Input-referred calibration step, with capacitor and device mismatch | at least 31, at most 33 LSB | 31.888 LSB (tt sample 2) | 31.888 to 32 | met with stage 1 extracted |
+| Uncalibrated first-stage residue gain, with capacitor and device mismatch | at least 3.2, at most 3.9 V/V | 3.7642 V/V (tt sample 6) | 3.6969 to 3.7642 | met with stage 1 extracted |
 | Stage-1 comparator offset with its ladder tap, one sigma (30 mV at 3 sigma in the model) | at most 10 mV | 5.4248 mV (tt, sigma of 8 samples) | 5.4248 to 5.4248 | met on the schematic |
-| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 56.944 dB (tt) | 56.944 to 56.944 | met with stage 1 extracted |
-| First-stage residue within 0.05% of full scale of its final value, from the amplification edge, input common mode 0.85 and 0.95 V | at most 42 ns | 32.823 ns (ss_cold vincm=0.85) | 17.014 to 32.823 | met with stage 1 extracted |
-| First-stage residue within 0.05% of full scale of its final value, from the amplification edge, input common mode 0.85 and 0.95 V, ss at 1.62 V and 125 C | at most 42 ns | 31.692 ns (ss_cold temp=125 vdd=1.62 vincm=0.95) | 28.207 to 31.692 | met with stage 1 extracted |
-| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 21.064 mV (ss_cold vincm=0.85) | 9.2521 to 21.064 | missed with stage 1 extracted |
-| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.172 mV (ss_cold vincm=0.95) | 77.172 to 99.77 | met with stage 1 extracted |
-| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 157.89 mV (ss_cold vincm=0.85) | 157.89 to 199.9 | met with stage 1 extracted |
-| SNDR of the 10-bit code after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 55.441 dB (ff_hot sample 5) | 55.441 to 57.169 | missed on the model, built from stage 1 extracted and the rest schematic |
+| SNDR of the 10-bit code DOUT[11:2], 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 57.654 dB (tt) | 57.654 to 57.654 | met with stage 1 extracted |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge, input common mode 0.85 and 0.95 V | at most 42 ns | 34.345 ns (ss_cold vincm=0.85) | 17.509 to 34.345 | met with stage 1 extracted |
+| First-stage residue within 0.05% of full scale of its final value, from the amplification edge, input common mode 0.85 and 0.95 V, ss at 1.62 V and 125 C | at most 42 ns | 32.27 ns (ss_cold temp=125 vdd=1.62 vincm=0.95) | 30.101 to 32.27 | met with stage 1 extracted |
+| Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 22.538 mV (ss_cold vincm=0.85) | 8.8653 to 22.538 | missed with stage 1 extracted |
+| Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.214 mV (ss_cold vincm=0.95) | 77.214 to 99.862 | met with stage 1 extracted |
+| Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 163.89 mV (ss_cold vincm=0.85) | 163.89 to 199.9 | met with stage 1 extracted |
+| SNDR of the 10-bit code after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 55.561 dB (ff_hot sample 3) | 55.561 to 57.107 | missed on the model, built from stage 1 extracted and the rest schematic |
 | Calibration step on the capacitors that the model's block simulations measure, input-referred (nominal 32) | at least 31, at most 33 LSB | 32.184 LSB (ff_hot) | 32.122 to 32.184 | met on the model, built from stage 1 extracted and the rest schematic |
 | Clocks from the calibration start to the end of cal_busy (model) | at most 8200 clocks | 8200 clocks (tt) | 8200 to 8200 | met on the model, built from stage 1 extracted and the rest schematic |
-| Largest error of the calibrated stage-1 correction over the residue range, in percent of the ideal (model) | at most 0.5 % | 0.60499 % (ff_hot) | 0.32091 to 0.60499 | missed on the model, built from stage 1 extracted and the rest schematic |
-| Stage-1 residue difference of each calibration pair that the engine drives, against the model's prediction | at most 2 % | 0.6227 % (tt) | 0.6227 to 0.6227 | met with stage 1 extracted, against the model |
-| Stage-1 residue of each calibration conversion that the engine drives, against the model's prediction | at most 10 mV | 1.026 mV (tt) | 1.026 to 1.026 | met with stage 1 extracted, against the model |
+| Largest error of the calibrated stage-1 correction over the residue range, in percent of the ideal (model) | at most 0.5 % | 0.56674 % (ff_hot) | 0.37031 to 0.56674 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Stage-1 residue difference of each calibration pair that the engine drives, against the model's prediction | at most 2 % | 0.686 % (tt) | 0.686 to 0.686 | met with stage 1 extracted, against the model |
+| Stage-1 residue of each calibration conversion that the engine drives, against the model's prediction | at most 10 mV | 1.532 mV (tt) | 1.532 to 1.532 | met with stage 1 extracted, against the model |
 
-Run H took 259 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 47 minutes of wall
+Run L took 227 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 42 minutes of wall
 time on 8 cores with nothing else running, against the 190 CPU-minutes that CI may use with the model
-and the flow. Run I, `.ci/run` on commit e206101 with the same circuits and testbenches, gave the same
-figures in 290 CPU-minutes and 50 minutes. The breakdown by testbench was not recorded. The staircase and wake-up testbenches keep
-ngspice's trtol at 1 with the logic's inputs at once, because with the stage-1 tail the staircase
-stepped back behind the logic with its inputs 20 ns late. The sine and power-down testbenches keep trtol
-at 7. The budget stays on the pending list.
+and the flow. Earlier runs on the circuits before the summing-node switches were widened took 180 to 290
+CPU-minutes (runs H, I, J and K), so the figure moves by a third from run to run on these machines. The
+breakdown by testbench was not recorded. The staircase and wake-up testbenches keep ngspice's trtol at 1
+with the logic's inputs at once, because with the stage-1 tail the staircase stepped back behind the
+logic with its inputs 20 ns late. The sine and power-down testbenches keep trtol at 7. The budget stays
+on the pending list.
 
 ## Pins
 
@@ -172,7 +174,7 @@ check and extract; `make signoff` draws it first. `make sine` converts the 4.9 M
 at tt and writes its spectrum to doc/plots/adc_sine_spectrum.png. After `make signoff`, `make dc-plot`
 and `make settling-plot` draw the staircase error and the stage-1 settling of each corner, and
 `python3 scripts/datasheet_table.py build/signoff/brolift/spec/values.csv` writes the results table of
-doc/datasheet.md. The plots and the table in doc/ come from run H.
+doc/datasheet.md. The plots and the table in doc/ come from run L.
 
 Longer runs outside CI, whose results are recorded in doc/:
 

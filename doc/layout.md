@@ -129,8 +129,8 @@ nothing either.
 | brolift_s1_ota | clean | clean | 103 devices, 17 ports match | 10,902 | 1,360 |
 | brolift_mdac1 | clean | clean | 362 devices match | 44,973 | 3,982 |
 
-The switch cell and the block were checked again at commit 54416ff, after the summing-node switches became
-four 4 um fingers; their device counts are those that netgen prints once it has merged parallel fingers.
+The switch cell and the block were checked at commit 54416ff; their device counts are those that netgen
+prints once it has merged parallel fingers.
 The wiring figure is the capacitance that Magic extracts besides the devices. In the block, sp and sn
 carry 164.7 and 162.0 fF of it, and sp to resp and sn to resn 17.0 fF each (the extraction of `signoff run
 signoff/mdac1.toml` at 54416ff). In the array, about 0.53 fF a unit lies between the two plates, mostly
@@ -143,10 +143,6 @@ The stage1 bench on the extracted block (`signoff run signoff/mdac1.toml` at com
 | settle_ns | 25.3 | 34.4 | 18.1 | at most 42 |
 | gain (V/V) | 3.718 | 3.717 | 3.699 | 3.2 to 3.9 |
 | cal_step_lsb | 31.99 | 31.58 | 31.87 | 31 to 33 |
-
-The summing-node switches of four 4 um fingers add 1.7 to 1.9 ns to the 23.4, 32.8 and 16.3 ns that four
-2 um fingers gave, with the larger kick that they give vsum, the gate of the tail, when they open (failure
-note on the summing-node switches at ss_cold).
 
 The extraction costs the settling much more than the schematic suggests: with the same amplifier the
 schematic settles in 12.6, 20.7 and 9.5 ns (stage-1 decks without the threshold search). The extracted

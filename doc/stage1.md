@@ -65,10 +65,11 @@ is the tail's headroom: 45 to 140 mV over the corners and the input common mode,
 through 21 kohm), which holds its drain near the pair's drains, because the 0.15 um devices change their
 current by more than two times between 0.3 and 1 V of Vds. Each summing-node switch is four 4 um low-Vt
 fingers, netlisted as the fingers that the layout draws. vsum reaches 0.78 V at ss_cold, where the
-switches have about 0.2 V of overdrive: 4 um switches no longer settled the summing nodes within p1 (see
-the failure note on stage-1 settling with a high input common mode), and four 2 um fingers let the top
-plates follow the tracked input by tens of mV with a resistance that moves with them, which put a
-third-order error into the sampled charge (failure note on the summing-node switches at ss_cold).
+switches have about 0.2 V of overdrive and 0.61 kohm, whose value moves with the top plate. At that
+resistance the top plates stay within about 10 mV of vsum while the bottom plates track a 4.9 MHz input,
+so the sampled charge stays linear (failure note on the summing-node switches at ss_cold). Their channel
+charge kicks vsum, the gate of the tail, when they open, which slows the residue's settling and limits
+their width.
 
 | Device | Type | W/L (um) | Role |
 |---|---|---|---|
@@ -108,7 +109,7 @@ missed the end value by up to 16 mV. The loop stops when the common mode at the 
 is VCM, whatever the corner and the input common mode. PRESET ties vref to the replica diode, which runs
 at about twice the loads' current density so that it starts near the bias that the tail asks for. The
 loop still starts 140 to 186 mV low at ss_cold and 31 to 96 mV high at ff_hot, and from the fifth
-conversion the error stays within 21.1 mV at ss_cold and 0.85 V and within 16.8 mV elsewhere (s1_cm,
+conversion the error stays within 22.5 mV at ss_cold and 0.85 V and within 17.5 mV elsewhere (s1_cm,
 extracted). The logic marks words valid from the tenth rising edge after PRESET falls, whose word is that
 fifth conversion. The amplifier draws IB/4 through
 its mirror on VDDA, and in PD its tail is off and vref is pulled to VDDA. At ff, 1.98 V and 125 C in PD
@@ -162,21 +163,21 @@ on. A copy of each stage-1 comparator at vincm, and of each stage-2 comparator a
 the stage-1 outputs, finds its own threshold by halving a step of 24 mV nine times, which places it to
 0.1 mV. The margins are the room of the worst threshold to the edge of its redundancy, 100 mV in stage 1
 and 200 mV in stage 2, and the rows ask for the 30 mV that the plan allows for the 3-sigma comparator
-offset. Figures from the s1_cm testbench in run H (`.ci/run`, see the README), stage 1 extracted.
+offset. Figures from the s1_cm testbench in run L (`.ci/run`, see the README), stage 1 extracted.
 
 | Figure | tt 0.85 | tt 0.95 | ss_cold 0.85 | ss_cold 0.95 | ff_hot 0.85 | ff_hot 0.95 | Limit |
 |---|---|---|---|---|---|---|---|
-| ocm_error_mv | 14.7 | 9.3 | 21.1 | 16.4 | 15.0 | 16.8 | at most 20 |
-| ocm_first_mv | -108.9 | -54.3 | -186.1 | -140.4 | 31.0 | 95.6 | |
-| s1_margin_mv | 99.8 | 92.3 | 97.7 | 77.2 | 97.3 | 98.1 | at least 30 |
-| s2_margin_mv | 175.9 | 175.9 | 157.9 | 163.9 | 199.9 | 199.9 | at least 30 |
-| thr3, thr2, thr1 (mV) | -99.8, -299.8, -499.8 | -103.8, -307.7, -504.8 | -99.4, -299.4, -497.7 | -84.5, -277.2, -493.2 | -99.1, -297.9, -497.3 | -99.9, -299.9, -501.9 | -100, -300, -500 nominal |
-| stage-2 high threshold (mV) | 224.1 | 224.1 | 242.1 | 236.1 | 199.9 | 199.9 | 200 nominal |
+| ocm_error_mv | 14.5 | 8.9 | 22.5 | 16.9 | 16.0 | 17.5 | at most 20 |
+| ocm_first_mv | -104.3 | -47.6 | -181.6 | -132.8 | 40.1 | 107.3 | |
+| s1_margin_mv | 99.9 | 92.5 | 97.7 | 77.2 | 97.5 | 98.3 | at least 30 |
+| s2_margin_mv | 175.9 | 175.9 | 163.9 | 163.9 | 199.9 | 199.9 | at least 30 |
+| thr3, thr2, thr1 (mV) | -99.9, -299.9, -499.9 | -103.9, -307.5, -504.8 | -99.5, -299.5, -497.7 | -84.5, -277.2, -493.3 | -99.3, -297.9, -497.5 | -99.6, -299.6, -501.7 | -100, -300, -500 nominal |
+| stage-2 high threshold (mV) | 224.1 | 224.1 | 236.1 | 236.1 | 199.9 | 199.9 | 200 nominal |
 
 The stage-1 thresholds are symmetric about zero to the last digit, because the deck and the comparators
 are. At ss_cold the three inner pairs move inwards by up to 23 mV at vincm = 0.95 V, which we have not
-traced yet. The output common mode starts up to 186 mV off at the first conversion after PRESET (ss_cold,
-0.85 V) and misses its 20 mV from the fifth conversion only there, by 1.1 mV. Each corner takes 5 to 11
+traced yet. The output common mode starts up to 182 mV off at the first conversion after PRESET (ss_cold,
+0.85 V) and misses its 20 mV from the fifth conversion only there, by 2.5 mV. Each corner takes 5 to 11
 minutes of CPU for the two input common modes.
 
 The whole converter was also run on its DC staircase at ss_cold with the input common mode at 0.85 V
@@ -189,26 +190,26 @@ lies within 1.02 LSB of the line, and the words at -1.0 and +1.0 FS are 3 and 40
 
 ### Residue, calibration and loops
 
-The loops testbench in run H (schematic) gives pm_dm_stage1 = 101.9 deg, pm_cm_stage1 = 95.6 deg and
-a0_stage1 = 38.9 dB at tt, 111.7 deg, 101.5 deg and 39.7 dB at ss_cold, and 100.8 deg, 94.5 deg and
+The loops testbench in run L (schematic) gives pm_dm_stage1 = 101.8 deg, pm_cm_stage1 = 95.5 deg and
+a0_stage1 = 38.9 dB at tt, 111.7 deg, 101.4 deg and 39.7 dB at ss_cold, and 100.8 deg, 94.4 deg and
 35.1 dB at ff_hot.
 
 The stage1 testbench is written by scripts/stage1_deck.py from its conversion schedule. Its thresholds
 come from the same halving search as in s1_cm, at an input common mode of 0.9 V, and it prints thr1 to
 thr6 in mV. It takes the input common mode as vincm, 0.9 V unless a row sets it. The figures below are
-from run H, stage 1 extracted. The second settling row holds 0.85 and 0.95 V.
+from run L, stage 1 extracted. The second settling row holds 0.85 and 0.95 V.
 
 | Figure | tt | ss_cold | ff_hot | Limit or target |
 |---|---|---|---|---|
-| gain (V/V) | 3.720 | 3.720 | 3.699 | 3.2 to 3.9 |
-| settle_ns | 23.4 | 32.8 | 16.3 | at most 42 |
-| settle_ns at 0.85 and 0.95 V | 24.1, 22.1 | 32.8, 31.6 | 17.4, 17.0 | at most 42 |
-| cal_step_lsb | 31.95 | 31.51 | 31.85 | 31 to 33 |
-| cal_residue_max_v | 0.698 | 0.689 | 0.693 | at most 0.8 |
-| thr1, thr2, thr3 (mV) | -504.2, -305.3, -102.0 | -497.8, -295.6, -87.9 | -499.3, -299.3, -99.5 | -500, -300, -100 nominal |
+| gain (V/V) | 3.718 | 3.717 | 3.699 | 3.2 to 3.9 |
+| settle_ns | 25.3 | 34.4 | 18.1 | at most 42 |
+| settle_ns at 0.85 and 0.95 V | 25.9, 24.0 | 34.3, 33.6 | 19.2, 17.5 | at most 42 |
+| cal_step_lsb | 31.99 | 31.58 | 31.87 | 31 to 33 |
+| cal_residue_max_v | 0.698 | 0.690 | 0.692 | at most 0.8 |
+| thr1, thr2, thr3 (mV) | -504.2, -305.7, -102.0 | -497.8, -295.6, -87.9 | -499.3, -299.3, -99.5 | -500, -300, -100 nominal |
 
-At ss, 1.62 V, 125 C the settling is 28.2 ns at 0.85 V and 31.7 ns at 0.95 V, with gains of 3.679 and
-3.731.
+At ss, 1.62 V, 125 C the settling is 30.1 ns at 0.85 V and 32.3 ns at 0.95 V, with gains of 3.678 and
+3.729.
 
 The thresholds are symmetric about zero, as in s1_cm. At tt they sit 2 to 5 mV outside nominal. The worst
 is the inner pair at ss_cold, 12.1 mV inwards, which leaves 88 mV of room to the edge of its 100 mV
@@ -219,7 +220,7 @@ step of 30.91 LSB (doc/crossings.md).
 
 With the tail the amplifier draws about 0.48 mA at tt: 411 uA in the tail, 28 uA in each replica branch,
 IB in XMbias and IB/4 in the reference loop (device currents of the stage-1 deck, schematic). The
-converter's analog power at tt is 2.42 mW (run H).
+converter's analog power at tt is 2.41 mW (run L).
 
 ## Sampling network
 
@@ -241,11 +242,11 @@ the ff_hot spectrum. It then takes about 11 minutes a corner on a loaded machine
 | sfdr_db | 72.94 | 82.67 | 77.37 | at least 66 (sampling_network_sfdr, and the stretch row) |
 | sample_amplitude_v | 0.7047 | 0.7100 | 0.7009 | 0.713 applied |
 
-These are from the sampler testbench in run L, with the summing-node switches netlisted as the four 4 um
-fingers that the layout draws. With the four 2 um fingers drawn before, ss_cold gave 61.37 dB, which the
-schematic's single 8 um device had hidden (72.7 dB in run H): at 0.78 V of vsum those fingers let the top
-plates follow the tracked input. The rest of the schematic netlists its wide devices as one finger, so
-the other switches of the testbench are not as drawn (see signoff/pending).
+These are from the sampler testbench in run L. The summing-node switches are netlisted as the fingers
+that the layout draws, because the kit bins a finger apart from one wide device. The rest of the
+schematic netlists its wide devices as one finger, so the other switches of the testbench are not as
+drawn (see signoff/pending). The testbench reads less sampling distortion than the whole converter
+shows, by an amount not traced (failure note on the summing-node switches at ss_cold).
 
 ## Noise
 
@@ -260,11 +261,11 @@ their levels by charge, are tied to their settled levels by large resistors for 
 | Term (uV rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | noise_sampling_uv | 105.5 | 93.0 | 121.5 |
-| noise_amp1_uv | 100.3 | 81.9 | 121.7 |
+| noise_amp1_uv | 100.5 | 81.9 | 121.7 |
 | noise_stage2_uv | 101.0 | 86.1 | 124.8 |
-| input_uv | 177.2 | 150.9 | 212.5 |
+| input_uv | 177.3 | 150.9 | 212.5 |
 
-The limit is 200 uV at tt, which holds with 23 uV to spare (the noise testbench in run H, schematic). The
+The limit is 200 uV at tt, which holds with 23 uV to spare (the noise testbench in run L, schematic). The
 ss_cold and ff_hot columns are from `signoff sim signoff/brolift.toml noise --corner C` on the tail-less
 amplifier and were not run again. The three terms are nearly equal, so no single one
 dominates the budget. In the amplify phase the reference loop's amplifier has its input on VCM and its

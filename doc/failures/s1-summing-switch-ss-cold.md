@@ -31,6 +31,8 @@ a device netlisted as fingers as one device of that many fingers.
 | 6 x 4 um, 0.5/1 | not run | 26.77 ns |
 | 8 x 4 um, 2/4 | 76.64 dB | not run |
 | 4 x 4 um, 2/4 | 79.34 dB | 25.36 ns |
+| 3 x 4 um, 2/1 | 77.78 dB | 24.38 ns |
+| 4 x 3 um, 2/1 | 70.89 dB | 24.41 ns |
 | 4 x 4 um, 2/1 (chosen) | 82.67 dB (72.94 at tt, 77.37 at ff_hot) | 25.31 ns (34.44 at ss_cold, 18.14 at ff_hot) |
 
 Each figure is one `signoff sim signoff/brolift.toml sampler` or `stage1` run at the named corner, the
@@ -40,7 +42,17 @@ the gate of the tail, when they open. In the stage-1 deck at tt the 24 um switch
 16 um the residue settles 1.9 ns later than before at tt and 1.7 ns later at ss_cold, inside the 42 ns.
 The larger charge of the open switches also lowers the summing nodes in the hold by a few mV, and the
 stage-1 output common mode at ss_cold with a 0.85 V input moved from 21.06 to 22.54 mV (s1_cm, ss_cold),
-a row that was already missed there; at tt and ff_hot it stays within 14.5 and 17.5 mV.
+a row that was already missed there; at tt and ff_hot it stays within 14.5 and 17.5 mV. Run L (`.ci/run`
+at 13e5ed7) gave the same figures.
+
+The model's agreement with the transistors on the stage-1 gain moved from 0.38% to 0.53% at tt, past its
+0.5%, and from 1.05% to 0.80% at ss_cold (model_gain in run L). The stage-1 gain at tt fell from 3.720
+to 3.718 (stage1 testbench) with the larger summing-node capacitance, and the model's fitted a0 rose from
+79.4 to 81.0 (`make model-params`), which raised the model's gain from 3.733 to 3.737. In `signoff sim` runs of model_gain at tt, three 4 um fingers
+gave 0.499% and four 3 um fingers 0.554%, so the figure sits at the limit with any of these switches and
+follows the stage-1 fit of the model more than the circuit. Four 4 um fingers were kept for their margin in
+the sampler testbench, which reads less distortion than the whole converter shows. The row stays on the
+pending list.
 
 The same copy of the adc_sine deck at ss_cold with the chosen switches gave 55.8 dB SNDR, 54.8 dB for
 the 10-bit code and 61.6 dB SFDR at the start coefficients (again voided by time reversals, read by the
