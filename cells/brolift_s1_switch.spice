@@ -16,13 +16,13 @@ XMsum_p sum sumb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd
 * sampling current. Their channel charge kicks vsum, the tail's gate, when they open, which
 * slows the residue's settling and limits their width.
 XMsump_f1 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, four make 16 um, 0.61 kohm at vsum at ss_cold: the top plates stay within about 10 mV of vsum at 4.9 MHz
-XMsump_f2 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
-XMsump_f3 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
-XMsump_f4 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
+XMsump_f2 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of XMsump_f1
+XMsump_f3 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of XMsump_f1
+XMsump_f4 sp sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of XMsump_f1
 XMsumn_f1 sn sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMsump, equal charge injection on both sides
-XMsumn_f2 sn sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
-XMsumn_f3 sn sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
-XMsumn_f4 sn sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger
+XMsumn_f2 sn sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of XMsumn_f1
+XMsumn_f3 sn sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of XMsumn_f1
+XMsumn_f4 sn sum vsum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ finger of XMsumn_f1
 
 * FEEDBACK CAPACITOR RESET
 * The amplifier outputs sit at VCM during p1 and PRESET.
