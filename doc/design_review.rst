@@ -298,6 +298,11 @@ parts were built.
      - PRESET now lasts four clocks and the first conversion follows it, as the logic's eight clocks
        do in the converter
      - model, with mismatch at every corner
+   * - Amplifier fitted on calibration levels alone, no input-path gain, transistor gain read before
+       the CMFB loop settled: 0.53% at tt, 0.80% at ss_cold
+     - Medium
+     - Input conversions and two mid-range levels fitted; gain read in conversions 8 and 9
+     - model_gain
    * - With the logic's inputs seen 20 ns late and xtrtol = 7, the delayed PD edge of the wake-up
        testbench at ff_hot fell into the bias start, where ngspice stepped back behind the logic three
        times, which voids a run

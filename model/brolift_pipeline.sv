@@ -25,7 +25,7 @@ module brolift_pipeline (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real HALF_PERIOD = 50.0;   // ns from one stage's latch to the next
     localparam real DECISION_WINDOW = 4.0;   // ns of unknown decision after the latch edge
-    localparam int  NAME_COUNT = 76;
+    localparam int  NAME_COUNT = 77;
     localparam int  P = 0;
     localparam int  N = 1;
 
@@ -52,6 +52,7 @@ module brolift_pipeline (
         names[index++] = "s1_a0";
         names[index++] = "s1_k3";
         names[index++] = "s1_vos";
+        names[index++] = "s1_input_gain";
         for (int k = 1; k <= 6; k++) names[index++] = $sformatf("s1_thr_%0d", k);
         names[index++] = "s1_skew_ps";
         names[index++] = "s1_noise_uv";
@@ -132,7 +133,7 @@ module brolift_pipeline (
     localparam int FEEDBACK = 14;
     localparam int OTHER = 15;
 
-    real vref, kt, a0, k3, vos, skew_ns, noise1, hd2, hd3;
+    real vref, kt, a0, k3, vos, input_gain, skew_ns, noise1, hd2, hd3;
     real thresholds [6];
     real capacitance [2][1:15];
     real total_capacitance [2];
@@ -146,6 +147,7 @@ module brolift_pipeline (
         a0 = parameter_value("s1_a0");
         k3 = parameter_value("s1_k3");
         vos = parameter_value("s1_vos");
+        input_gain = parameter_value("s1_input_gain");
         skew_ns = parameter_value("s1_skew_ps") * 1e-3;
         noise1 = parameter_value("s1_noise_uv") * 1e-6;
         hd2 = parameter_value("samp_hd2");
@@ -233,13 +235,16 @@ module brolift_pipeline (
         return bits;
     endfunction
 
-    // Noise-free residue of a conversion with the given decision, without offset.
+    // Noise-free residue of a conversion of the sampled value x with the given decision, without
+    // offset.
     function automatic real clean_residue(input real x, input logic [5:0] decision);
         return stage1_output(x, 1'b0, 7'd0, 1'b0, 1'b0, decision, 0.0, 0.0);
     endfunction
 
     // Least-squares fit of u = c0 + eta1 r + eta3 r^3 (units of Vref) over |u| <= 3/16 Vref
-    // at D1 = 0, the inverse that the calibration should find.
+    // at D1 = 0, the inverse that the calibration should find. u is the sampled value, after the
+    // input path: its gain scales the whole converter, and a correction of the residue that took
+    // it out would step at every change of D1.
     task automatic ideal_coefficients(output real eta1, output real eta3);
         real m [3][3];
         real b [3];
@@ -309,7 +314,7 @@ module brolift_pipeline (
             real sampled, noise_p, noise_n;
             decision = stage1_decision(vin + vin_slope * skew_ns);
             applied_d1 = cal ? cal_d1 : decision;
-            sampled = vin + hd2 * vin * vin + hd3 * vin * vin * vin;
+            sampled = input_gain * (vin + hd2 * vin * vin + hd3 * vin * vin * vin);
             noise_p = gaussian($sqrt(kt * total_capacitance[P]));
             noise_n = gaussian($sqrt(kt * total_capacitance[N]));
             residue = stage1_output(sampled, cal, cal_level, cal_step, cal_down, applied_d1, noise_p, noise_n)

@@ -46,6 +46,49 @@ def test_stage1_fit_returns_its_amplifier(a0, k3, vos):
     assert fit["rms_v"] < 1e-9
 
 
+@pytest.mark.parametrize("input_gain", [0.996, 1.003])
+def test_stage1_fit_returns_the_input_path_gain(input_gain):
+    caps = nominal_caps()
+    caps["n_b5"] *= 1.003
+    a0, k3, vos = 76.0, 0.002, -1e-3
+    residues = [blocks.stage1_residue(caps, a0, k3, vos, *c) for c in blocks.CAL_CONVERSIONS]
+    inputs = [(x, int(round(x / 0.2))) for x in blocks.INPUT_CONVERSIONS]
+    input_residues = [blocks.stage1_residue(caps, a0, k3, vos, 0, 0, 0,
+                                            levels=blocks.input_levels(input_gain * x, decision))
+                      for x, decision in inputs]
+    fit = blocks.fit_stage1(caps, blocks.CAL_CONVERSIONS, residues, inputs, input_residues)
+    assert fit["input_gain"] == pytest.approx(input_gain, rel=1e-7)
+    assert fit["a0"] == pytest.approx(a0, rel=1e-6)
+    assert fit["k3"] == pytest.approx(k3, abs=1e-8)
+    assert fit["rms_v"] < 1e-9
+    # Input residues of the wrong sign make no input path.
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_stage1(caps, blocks.CAL_CONVERSIONS, residues, inputs, [-r for r in input_residues])
+
+
+def test_input_conversions_sit_inside_their_decisions():
+    for x in blocks.INPUT_CONVERSIONS:
+        decision = int(round(x / 0.2))
+        nearest = min(abs(x - t) for t in blocks.THRESHOLD_NOMINAL)
+        assert nearest >= 0.02 and abs(x - 0.2 * decision) <= 0.08
+
+
+@pytest.mark.parametrize("plates, decision", [
+    ([1.3, 1.3, 1.3, 0.5, 0.5, 0.5], 0),
+    ([1.3, 1.3, 1.3, 1.3, 1.3, 0.5], 2),
+    ([0.5, 0.5, 0.5, 0.5, 0.5, 0.5], -3),
+    ([1.31, 1.29, 0.51, 0.49, 0.5, 0.5], -1),
+])
+def test_applied_decision_counts_the_plates_on_vrefp(plates, decision):
+    assert blocks.applied_decision(plates) == decision
+
+
+@pytest.mark.parametrize("plates", [[1.3, 0.5, 1.3, 0.5, 0.5, 0.5], [1.3, 0.9, 0.5, 0.5, 0.5, 0.5]])
+def test_applied_decision_refuses_a_broken_code(plates):
+    with pytest.raises(blocks.BlockError):
+        blocks.applied_decision(plates)
+
+
 def test_stage1_fit_catches_a_swapped_sign_and_a_factor_two():
     caps = nominal_caps()
     residues = [blocks.stage1_residue(caps, 83, 0.05, 1e-3, *c) for c in blocks.CAL_CONVERSIONS]
@@ -147,3 +190,10 @@ def test_probe_brings_out_the_summing_nodes():
         blocks.probe_subckt(netlist.replace(" ctl ", " ctlx "))
     with pytest.raises(blocks.BlockError):
         blocks.probe_subckt("* empty\n")
+
+
+def test_input_source_changes_each_level_in_the_clock_before():
+    # Conversion 1 of a deck whose first conversion is in clock 4 takes +0.1 V, changed 75 ns into clock 4.
+    text = blocks.input_source(1, [0.0, 0.1, 0.1, -0.1], 4)
+    assert text == "PWL(0n 0.9 475n 0.9 475.5n 0.95 675n 0.95 675.5n 0.85)"
+    assert blocks.input_source(-1, [0.0, 0.1], 4) == "PWL(0n 0.9 475n 0.9 475.5n 0.85)"

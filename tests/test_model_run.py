@@ -106,6 +106,7 @@ def parameter_lines(drop=None, replace=None):
 
 @pytest.mark.parametrize("text, message", [
     (parameter_lines(drop="s3_gain"), "no value for s3_gain"),
+    (parameter_lines(drop="s1_input_gain"), "no value for s1_input_gain"),
     (parameter_lines(replace=("s1_a0", "s1_a0 8x3")), "not a 'name number' line"),
     (parameter_lines() + "s8_gain 2.0\n", "unknown parameter s8_gain"),
 ])
@@ -131,6 +132,16 @@ def test_gain_mode_gives_the_charge_equation_gain(tmp_path):
     assert result.returncode == 0, result.stderr
     _, values = model_run.read_parameters(PARAMS)
     assert figures(result)["gain"] == pytest.approx(charge_gain(values), rel=2e-4)
+
+
+@pytest.mark.parametrize("input_gain", [0.99, 1.01])
+def test_gain_mode_carries_the_input_path_gain(tmp_path, input_gain):
+    params = tmp_path / "params.txt"
+    params.write_text(parameter_lines(replace=("s1_input_gain", f"s1_input_gain {input_gain}")))
+    result = run(params, "--out", tmp_path, "--gain")
+    assert result.returncode == 0, result.stderr
+    _, values = model_run.read_parameters(PARAMS)
+    assert figures(result)["gain"] == pytest.approx(input_gain * charge_gain(values), rel=2e-4)
 
 
 @pytest.mark.parametrize("offset", [5.0, -5.0])

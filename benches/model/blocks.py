@@ -34,8 +34,18 @@ THRESHOLD_NOMINAL = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
 # Stage-1 calibration conversions: level j, forced decision D1, step (0, +1 raises, -1 lowers).
 # The reference loop of the stage-1 CMFB starts from its replica after PRESET and moved the
 # residue of the first conversions by up to 1.8 mV, so mid-scale conversions lead the set.
+# Levels 1 and 127 with their steps put residues at +-0.51 and +-0.70 V; levels 56 and 72 at
+# D1 = 0 put two at +-0.37 V, the edge of the range that conversions use, so that the amplifier
+# curve is fitted there as well as at the ends.
 WARMUP_CONVERSIONS = [(64, 0, 0)] * 3
-CAL_CONVERSIONS = [(1, -3, 0), (1, -3, 1), (64, 0, 0), (127, 3, 0), (127, 3, -1)]
+CAL_CONVERSIONS = [(1, -3, 0), (1, -3, 1), (64, 0, 0), (127, 3, 0), (127, 3, -1), (56, 0, 0), (72, 0, 0)]
+
+# Conversions of DC differential inputs through the bootstraps, the comparators deciding: 75 mV
+# either side of the middle of decision 0, 25 mV inside the nominal thresholds. They follow the
+# calibration conversions, and their residues (+-0.28 V) give the gain of the input path against
+# the reference path's. A conversion of the input costs more than twice the CPU of a calibration
+# conversion, because the bootstraps track.
+INPUT_CONVERSIONS = [0.075, -0.075]
 
 SAMPLER_PHASES = 8
 SAMPLER_FREQUENCY = 4.9e6
@@ -45,7 +55,7 @@ PARAMETER_NAMES = (
     ["temp_c", "vref"]
     + [f"s1_c_{side}_{name}" for side in "pn" for name in
        ["b1", "b2", "b3", "b4", "b5", "b6", "b7", "c8", "c4", "c2", "c1", "c0", "cf", "st", "x"]]
-    + ["s1_a0", "s1_k3", "s1_vos"]
+    + ["s1_a0", "s1_k3", "s1_vos", "s1_input_gain"]
     + [f"s1_thr_{k}" for k in range(1, 7)]
     + ["s1_skew_ps", "s1_noise_uv"]
     + [f"s{k}_{name}" for k in range(2, 8) for name in ["gain", "k3", "vos", "cs", "noise_uv"]]
@@ -147,32 +157,53 @@ def charge_terms(caps, level, decision, step, vref=VREF, levels=None):
     return a, b
 
 
-def fit_stage1(caps, conversions, residues, vref=VREF):
-    """a0, k3 and the output offset vos from residues of calibration conversions: for each
-    residue r, with v = r - vos, a + b v = -(v / a0 + k3 v^3)."""
-    terms = np.array([charge_terms(caps, *conversion, vref=vref) for conversion in conversions])
-    residues = np.asarray(residues, dtype=float)
-    if len(residues) != len(terms) or len(residues) < 4:
+def input_terms(caps, x, decision, vref=VREF):
+    """Charge terms of a conversion of the differential input x with decision D1 as a + c + b vout,
+    where c is the input's part, linear in x."""
+    a, b = charge_terms(caps, 0, 0, 0, vref=vref, levels=input_levels(0.0, decision, vref))
+    a_x, _ = charge_terms(caps, 0, 0, 0, vref=vref, levels=input_levels(x, decision, vref))
+    return a, a_x - a, b
+
+
+def fit_stage1(caps, conversions, residues, inputs=(), input_residues=(), vref=VREF):
+    """a0, k3 and the output offset vos from residues of calibration conversions, and the gain of
+    the input path from residues of input conversions (x, D1): for each residue r, with
+    v = r - vos, a + g c + b v = -(v / a0 + k3 v^3), c the input's charge term and g the input-path
+    gain, which is 1 where no input conversion is given."""
+    rows = [charge_terms(caps, *conversion, vref=vref) for conversion in conversions]
+    terms = [(a, 0.0, b) for a, b in rows] + [input_terms(caps, x, decision, vref) for x, decision in inputs]
+    terms = np.array(terms)
+    residues = np.asarray(list(residues) + list(input_residues), dtype=float)
+    if len(residues) != len(terms) or len(rows) < 4 or len(input_residues) != len(inputs):
         raise BlockError("stage-1 fit needs at least four conversions with a residue each")
-    inverse_gain, k3, vos = 0.0, 0.0, 0.0
+    with_inputs = len(inputs) > 0
+    if with_inputs and len(inputs) < 2:
+        raise BlockError("the input-path gain needs at least two input conversions")
+    inverse_gain, k3, vos, input_gain = 0.0, 0.0, 0.0, 1.0
     for _ in range(30):
         v = residues - vos
-        error = terms[:, 0] + terms[:, 1] * v + inverse_gain * v + k3 * v ** 3
-        jacobian = np.column_stack([v, v ** 3, -(terms[:, 1] + inverse_gain + 3 * k3 * v ** 2)])
-        delta, *_ = np.linalg.lstsq(jacobian, -error, rcond=None)
+        error = terms[:, 0] + input_gain * terms[:, 1] + terms[:, 2] * v + inverse_gain * v + k3 * v ** 3
+        columns = [v, v ** 3, -(terms[:, 2] + inverse_gain + 3 * k3 * v ** 2)]
+        if with_inputs:
+            columns.append(terms[:, 1])
+        delta, *_ = np.linalg.lstsq(np.column_stack(columns), -error, rcond=None)
         inverse_gain += delta[0]
         k3 += delta[1]
         vos += delta[2]
+        if with_inputs:
+            input_gain += delta[3]
         if np.max(np.abs(delta)) < 1e-12:
             break
     else:
         raise BlockError("stage-1 fit did not converge")
     if inverse_gain <= 0:
         raise BlockError(f"stage-1 fit gives a non-positive 1/a0 of {inverse_gain:.3g}")
+    if not 0.9 < input_gain < 1.1:
+        raise BlockError(f"stage-1 fit gives an input-path gain of {input_gain:.4g}")
     v = residues - vos
-    scatter = terms[:, 0] + terms[:, 1] * v + inverse_gain * v + k3 * v ** 3
-    return {"a0": 1 / inverse_gain, "k3": k3, "vos": vos,
-            "rms_v": float(np.sqrt(np.mean((scatter / (terms[:, 1] + inverse_gain)) ** 2)))}
+    scatter = terms[:, 0] + input_gain * terms[:, 1] + terms[:, 2] * v + inverse_gain * v + k3 * v ** 3
+    return {"a0": 1 / inverse_gain, "k3": k3, "vos": vos, "input_gain": input_gain,
+            "rms_v": float(np.sqrt(np.mean((scatter / (terms[:, 2] + inverse_gain)) ** 2)))}
 
 
 def stage1_residue(caps, a0, k3, vos, level, decision, step, vref=VREF, levels=None):
@@ -428,11 +459,17 @@ def held_levels(values, change_times, start_value):
 
 def calibration_controls(conversions, first_clock):
     """Levels of every calibration input for conversions in successive clocks from first_clock,
-    changed 1.5 ns before PHI1 rises and held for the clock."""
+    changed 1.5 ns before PHI1 rises and held for the clock. A conversion given as None is a
+    conversion of the input, with every calibration input low."""
     names = (["cal", "cal_step", "cal_down"] + [f"cal_level{k}" for k in range(7)]
              + [f"cal_d1_{k}" for k in range(6)])
     bits = {name: [] for name in names}
-    for level, decision, step in conversions:
+    for conversion in conversions:
+        if conversion is None:
+            for name in names:
+                bits[name].append(0)
+            continue
+        level, decision, step = conversion
         bits["cal"].append(1)
         bits["cal_step"].append(int(step != 0))
         bits["cal_down"].append(int(step < 0))
@@ -508,12 +545,30 @@ def back_end_times(stage, index):
     return clock + 25e-9, clock + 90e-9, clock + PERIOD + READ_AMPLIFIED_EVEN
 
 
+def input_source(sign, levels, first_clock):
+    """PWL of one input side: VCM plus sign x/2 for the differential input x of each conversion,
+    changed 75 ns into the clock before it, while the previous conversion amplifies."""
+    points = [(0, 0.9)]
+    level = 0.0
+    for index, x in enumerate(levels):
+        if x != level:
+            time = (first_clock + index - 1) * PERIOD + 75e-9
+            points += [(time, 0.9 + sign * level / 2), (time + 0.5e-9, 0.9 + sign * x / 2)]
+            level = x
+    return pwl(points)
+
+
+DECISION_PLATES = ["pb1", "pb2", "pb3", "pb4", "pb5", "pb6"]
+
+
 def conversion_deck(paths, devices):
-    """Stage 1 with stage 2 as its load through the calibration conversions."""
-    conversions = WARMUP_CONVERSIONS + CAL_CONVERSIONS
+    """The whole stage 1 with stage 2 as its load: the calibration conversions, then conversions
+    of DC inputs through the bootstraps with the comparators deciding."""
+    conversions = WARMUP_CONVERSIONS + CAL_CONVERSIONS + [None] * len(INPUT_CONVERSIONS)
+    inputs = [0.0] * len(WARMUP_CONVERSIONS + CAL_CONVERSIONS) + INPUT_CONVERSIONS
     count = len(conversions)
     end = (FIRST_CLOCK + count) * PERIOD
-    lines = ["Brolift stage-1 calibration conversions",
+    lines = ["Brolift stage-1 calibration and input conversions",
              f".include {paths['header']}", f".include {paths['netlist']}",
              f".include {paths['probe']}", f".include {paths['root']}/cells/brolift_stage15.spice",
              "",
@@ -521,17 +576,27 @@ def conversion_deck(paths, devices):
              "* It is the first instance, so a mismatch sample draws it as the capacitance deck does.",
              MDAC, "", "* SUPPLY AND REFERENCES", SUPPLY, "",
              "* CLOCKS, BIAS AND LADDER", clock_sources(PRESET_END), "",
+             "* INPUT",
+             "* At VCM through the calibration conversions, then one DC level a conversion, through",
+             "* 25 ohm a side.",
+             f"Vinp inp_s 0 {input_source(1, inputs, FIRST_CLOCK)}",
+             f"Vinn inn_s 0 {input_source(-1, inputs, FIRST_CLOCK)}",
+             "Rinp inp_s vinp 25", "Rinn inn_s vinn 25", "",
              "* CALIBRATION CONTROLS",
-             "* One conversion a clock from the second, the input switches open throughout, the",
-             "* first ones at mid-scale while the reference loop of the CMFB settles."]
+             "* One conversion a clock from the second, the first ones at mid-scale while the reference",
+             "* loop of the CMFB settles, then calibration off for the input conversions."]
     for name, points in calibration_controls(conversions, FIRST_CLOCK).items():
         lines += [f"V{name} {name}_s 0 {logic_pwl(points)}",
                   f"R{name} {name}_s {name} 50"]
-    lines += ["Vd1 d1_s 0 0", "Rd1 d1_s d1 50", DECODE.replace(
-        "d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 vdda", "d1 d1 d1 d1 d1 d1 vdda"), "",
-              "* STAGE 2", "* The real stage 2 loads the residue.", STAGE2, ""]
+    lines += ["", "* REST OF STAGE 1",
+              "Xbootp vinp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 trk pd vdda 0 brolift_bootstrap",
+              "Xbootn vinn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 trk pd vdda 0 brolift_bootstrap",
+              DECODE]
+    for index, (refp, refn) in enumerate(THRESHOLD_TAPS):
+        lines.append(f"Xcmp{index} vinp vinn {refp} {refn} vcm p1 p1b p2 cka d1_{index} d1_{index}b vdda 0 brolift_s1_comparator")
+    lines += ["", "* STAGE 2", "* The real stage 2 loads the residue.", STAGE2, ""]
 
-    saves = ["resp", "resn", "p1e", "cka", "vdda"]
+    saves = ["resp", "resn", "p1e", "cka", "vdda"] + DECISION_PLATES
     control = [".control", "set num_threads=1", "option klu", "", "* SAMPLE", fingerprint_lines(devices),
                "", "save " + " ".join(saves), f"tran 0.5n {end * 1e9:g}n 0 2n",
                "let s1res = v(resp) - v(resn)"]
@@ -541,10 +606,15 @@ def conversion_deck(paths, devices):
                         f"print {name}"])
 
     control += ["", "* RESIDUES",
-                "* Each is read 0.5 ns before PHI2 falls, which is where stage 2 takes it."]
+                "* Each is read 0.5 ns before PHI2 falls, which is where stage 2 takes it. For an input",
+                "* conversion the p-side plates b1 to b6 give the decision that the array applied."]
+    first_input = len(WARMUP_CONVERSIONS + CAL_CONVERSIONS)
     for k in range(count):
         clock = (FIRST_CLOCK + k) * PERIOD
         read(f"res1_{k}", "s1res", clock + READ_AMPLIFIED_ODD)
+        if k >= first_input:
+            for plate in DECISION_PLATES:
+                read(f"{plate}_{k}", f"v({plate})", clock + READ_AMPLIFIED_ODD)
     control += ["", "* SKEW",
                 "* Comparator edge cka rising against the array's p1e falling, in the third clock"]
     third = (FIRST_CLOCK + 2) * PERIOD
@@ -554,6 +624,22 @@ def conversion_deck(paths, devices):
                 f"meas tran t_comparator when v(cka)=half rise=1 from={third * 1e9 + 40:g}n to={third * 1e9 + 60:g}n",
                 "print t_array", "print t_comparator", "print half", ".endc", ".end"]
     return "\n".join(lines) + "\n" + "\n".join(line for line in control if line != "") + "\n"
+
+
+def applied_decision(plates):
+    """D1 from the levels of the p-side plates b1 to b6 in the amplify phase: a plate on VREFP
+    carries a decision bit, and the bits fill from b1 up."""
+    bits = []
+    for value in plates:
+        if abs(value - VREFP) < 0.1:
+            bits.append(1)
+        elif abs(value - VREFN) < 0.1:
+            bits.append(0)
+        else:
+            raise BlockError(f"a decision plate sits at {value:.3f} V, on neither reference")
+    if bits != sorted(bits, reverse=True):
+        raise BlockError(f"decision plates {bits} are not a thermometer code")
+    return sum(bits) - 3
 
 
 SEARCH_DECISIONS = 7
@@ -775,9 +861,14 @@ def sampler_deck(paths):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
+GAIN_INPUTS = [0.05, -0.05] * 4
+
+
 def transistor_gain_deck(paths, devices):
     """The whole stage 1 with its bootstraps and sub-ADC, inputs of +50 and -50 mV through 25
-    ohm, both with D1 = 0, as the stage1 testbench measures the gain."""
+    ohm in turn, all with D1 = 0. The stage1 testbench reads the gain in the second and third
+    clocks after PRESET; the gain that the stage holds in conversion is read in the eighth and
+    ninth, after the reference loop of the CMFB has settled."""
     lines = ["Brolift stage-1 gain on transistors",
              f".include {paths['header']}", f".include {paths['netlist']}",
              f".include {paths['probe']}", f".include {paths['root']}/cells/brolift_stage15.spice", "",
@@ -785,9 +876,10 @@ def transistor_gain_deck(paths, devices):
              "* It is the first instance, so a mismatch sample draws it as the capacitance deck does.",
              MDAC, "", "* SUPPLY AND REFERENCES", SUPPLY, "",
              "* INPUT",
-             "* +50 mV in clock 2 and -50 mV in clock 3, changed 75 ns into the clock before.",
-             "Vinp inp_s 0 PWL(0 0.9 175n 0.9 175.5n 0.925 275n 0.925 275.5n 0.875)",
-             "Vinn inn_s 0 PWL(0 0.9 175n 0.9 175.5n 0.875 275n 0.875 275.5n 0.925)",
+             "* +50 mV in even clocks and -50 mV in odd ones from clock 2 to 9, changed 75 ns into the",
+             "* clock before.",
+             f"Vinp inp_s 0 {input_source(1, GAIN_INPUTS, 2)}",
+             f"Vinn inn_s 0 {input_source(-1, GAIN_INPUTS, 2)}",
              "Rinp inp_s vinp 25", "Rinn inn_s vinn 25", "",
              "* CLOCKS, BIAS AND LADDER", clock_sources(PERIOD + 0.5e-9), "",
              "* REST OF STAGE 1",
@@ -802,8 +894,11 @@ def transistor_gain_deck(paths, devices):
         lines.append(f"Xcmp{index} vinp vinn {refp} {refn} vcm p1 p1b p2 cka d1_{index} d1_{index}b vdda 0 brolift_s1_comparator")
     lines += ["", "* STAGE 2", STAGE2]
     control = [".control", "set num_threads=1", "option klu", fingerprint_lines(devices),
-               "save resp resn", "tran 0.5n 400n 0 2n", "let vres = v(resp) - v(resn)"]
-    for name, time in [("res_gp", 297.5e-9), ("res_gn", 397.5e-9)]:
+               "save resp resn", f"tran 0.5n {(2 + len(GAIN_INPUTS)) * PERIOD * 1e9:g}n 0 2n",
+               "let vres = v(resp) - v(resn)"]
+    last = 2 + len(GAIN_INPUTS) - 1
+    for name, clock in [("res_gp_preset", 2), ("res_gn_preset", 3), ("res_gp", last - 1), ("res_gn", last)]:
+        time = clock * PERIOD + READ_AMPLIFIED_ODD
         control += [f"let {name} = 1e30", f"meas tran {name} find vres at={time * 1e9:g}n", f"print {name}"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
@@ -845,7 +940,8 @@ def expected_figures(devices, transistor_gain):
         + [f"cap_{side}_{group}" for side in "pn" for group, _ in GROUPS]
         + ["cap_p_all", "cap_n_all"],
         "conversion": fingerprint + ["t_array", "t_comparator"]
-        + [f"res1_{k}" for k in range(count)],
+        + [f"res1_{k}" for k in range(count + len(INPUT_CONVERSIONS))]
+        + [f"{plate}_{k}" for k in range(count, count + len(INPUT_CONVERSIONS)) for plate in DECISION_PLATES],
         "thresholds": [f"xend{k}" for k in range(1, 7)],
         "back_end": [f"{name}{stage}_{k}" for stage in BACK_END_STAGES
                      for k in range(BACK_END_FITTED) for name in ["in", "res", "dh", "dl"]],
@@ -853,7 +949,7 @@ def expected_figures(devices, transistor_gain):
         "sampler": [f"hold{k}" for k in range(SAMPLER_PHASES)],
     }
     if transistor_gain:
-        expected["transistor_gain"] = fingerprint + ["res_gp", "res_gn"]
+        expected["transistor_gain"] = fingerprint + ["res_gp", "res_gn", "res_gp_preset", "res_gn_preset"]
     return expected
 
 
@@ -900,12 +996,18 @@ def derive_parameters(figures, environment, devices):
     first = len(WARMUP_CONVERSIONS)
     count = first + len(CAL_CONVERSIONS)
     residues = [conversion[f"res1_{k}"] for k in range(first, count)]
-    fit = fit_stage1({key: value * 1e-15 for key, value in caps.items()}, CAL_CONVERSIONS, residues)
-    parameters.update(s1_a0=fit["a0"], s1_k3=fit["k3"], s1_vos=fit["vos"])
-    notes["s1_fit_rms_uv"] = fit["rms_v"] * 1e6
+    inputs, input_residues = [], []
+    for index, x in enumerate(INPUT_CONVERSIONS, count):
+        decision = applied_decision([conversion[f"{plate}_{index}"] for plate in DECISION_PLATES])
+        inputs.append((x, decision))
+        input_residues.append(conversion[f"res1_{index}"])
+        notes[f"input_decision_{index - count}"] = decision
     farads = {key: value * 1e-15 for key, value in caps.items()}
+    fit = fit_stage1(farads, CAL_CONVERSIONS, residues, inputs, input_residues)
+    parameters.update(s1_a0=fit["a0"], s1_k3=fit["k3"], s1_vos=fit["vos"], s1_input_gain=fit["input_gain"])
+    notes["s1_fit_rms_uv"] = fit["rms_v"] * 1e6
     swing = [stage1_residue(farads, fit["a0"], fit["k3"], fit["vos"], 0, 0, 0,
-                            levels=input_levels(x, 0)) for x in (0.05, -0.05)]
+                            levels=input_levels(fit["input_gain"] * x, 0)) for x in (0.05, -0.05)]
     notes["charge_equation_gain"] = (swing[0] - swing[1]) / 0.1
     plain = {conversion_key[:2]: residue for conversion_key, residue in zip(CAL_CONVERSIONS, residues)
              if conversion_key[2] == 0}
@@ -959,6 +1061,7 @@ def derive_parameters(figures, environment, devices):
     if "transistor_gain" in figures:
         gain = figures["transistor_gain"]
         notes["transistor_gain"] = (gain["res_gp"] - gain["res_gn"]) / 0.1
+        notes["transistor_gain_after_preset"] = (gain["res_gp_preset"] - gain["res_gn_preset"]) / 0.1
     return parameters, notes
 
 

@@ -148,8 +148,8 @@ doc/calibration.md gives the arithmetic and the engine's registers.
 ## Limitations
 
 - The back end resolves the residue in steps of 2^-7 Vref, 1.076 LSB of the 10-bit code at the input
-  for a stage-1 gain of 3.718, so the 10-bit code misses about 6% of its codes (65 at tt), where the DNL
-  is -1. The INL stays within 1.4 LSB after calibration on the model.
+  for a stage-1 gain of 3.718, so the 10-bit code misses about 6% of its codes (64 at tt), where the DNL
+  is -1. The INL stays within 1.7 LSB after calibration on the model.
 - The stage-1 output common mode misses its 20 mV window at ss_cold with a 0.85 V input common mode
   (22.5 mV, run L, extracted stage 1). The decision thresholds still keep their margins there.
 - At ss_cold the stage-1 CMFB reference loop keeps wandering, and a DC input that lies on a decision of
@@ -161,7 +161,7 @@ doc/calibration.md gives the arithmetic and the engine's registers.
   by an amount not traced, and CI converts the transistor sine at tt alone.
 - The bootstrap's largest device voltage reaches 2.027 V at ff_hot, against the 1.98 V of the supply.
 - The step group carries about 0.5% more capacitance than four units of the sampling array on the
-  extracted layout, so calibration leaves the gain coefficient about 0.4% low.
+  extracted layout, so calibration leaves the gain coefficient 0.4 to 0.6% low.
 
 ## Curves
 
@@ -172,14 +172,14 @@ coefficients:
 
 | Corner | SNDR, 12-bit word | SNDR, 10-bit code | Coefficient error after calibration |
 |---|---|---|---|
-| tt | 58.2 dB (58.2 dB at start) | 56.5 dB (56.5 dB at start) | 0.52% |
-| ss_cold | 58.4 dB (55.9 dB at start) | 56.6 dB (54.8 dB at start) | 0.33% |
-| ff_hot | 57.5 dB (58.7 dB at start) | 56.1 dB (56.7 dB at start) | 0.66% |
+| tt | 58.5 dB (58.7 dB at start) | 56.6 dB (56.7 dB at start) | 0.58% |
+| ss_cold | 58.7 dB (56.3 dB at start) | 56.7 dB (55.2 dB at start) | 0.29% |
+| ff_hot | 57.6 dB (58.4 dB at start) | 56.1 dB (56.6 dB at start) | 0.67% |
 
-At tt and ff_hot the start coefficients already fit, and calibration leaves the SNDR at tt and lowers it
-by 1.2 dB at ff_hot, because the step group is about 0.5% heavier than its nominal weight (see
-Limitations). The ramp histogram after calibration at tt gave 65 missing codes of the 10-bit code, a DNL
-of -1 there and an INL within 1.38 LSB.
+At tt and ff_hot the start coefficients already fit, and calibration lowers the SNDR by 0.1 dB at tt
+and by 0.9 dB at ff_hot, because the step group is about 0.5% heavier than its nominal weight (see
+Limitations). The ramp histogram after calibration at tt gave 64 missing codes of the 10-bit code, a DNL
+of -1 there and an INL within 1.61 LSB.
 
 The transistor curves come from run L: the spectrum of the 100-sample sine at tt, the staircase error at
 the start coefficients at every corner (before calibration), and the full-scale residue of stage 1 after

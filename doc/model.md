@@ -19,8 +19,10 @@ sample.
 
 The model works on one sample at each PHI1 falling edge, in volts, differential, relative to VCM.
 
-**Sampling network.** The array samples vs = x + samp_hd2 x^2 + samp_hd3 x^3 of the input x. The
-comparators sample their own capacitors and see x itself.
+**Sampling network.** The array samples vs = s1_input_gain (x + samp_hd2 x^2 + samp_hd3 x^3) of the
+input x. s1_input_gain is the gain of the input path through the bootstraps against the charge
+equation's, which the plates sampled on the references follow. The comparators sample their own
+capacitors and see x itself.
 
 **Stage 1.** Each side keeps the charge on its summing node from the sampling phase (summing node at
 vsum, CF's output plate at VCM) to the amplifying phase (summing node at vx, CF's output plate at the
@@ -82,6 +84,7 @@ one number, or a name left out.
 | s1_c_p_st, s1_c_n_st | fF | step group |
 | s1_c_p_x, s1_c_n_x | fF | rest of the summing-node capacitance |
 | s1_a0, s1_k3, s1_vos | V/V, 1/V^2, V | amplifier inverse curve and residue offset |
+| s1_input_gain | V/V | gain of the input path against the charge equation's |
 | s1_thr_1 .. s1_thr_6 | V | decision thresholds with comparator offset, lowest first |
 | s1_skew_ps | ps | comparator sampling instant less the array's |
 | s1_noise_uv | uV | stage-1 amplifier noise at the residue, rms |
@@ -110,8 +113,11 @@ coefficients, pulses cal_start, counts the clocks with cal_busy high, waits for 
 the same sine with the calibrated coefficients. It writes the words as the co-simulation's codes.txt
 does (time of the falling edge, DOUT, VALID, OVR), so the adc_sine spectrum code reads them. It prints
 cal_clocks, the coefficients at the end and the ideal coefficients, which the model fits as
-u = c0 + eta1 r + eta3 r^3 (units of Vref, r the noise-free residue without offset, u the input less
-D1 Vref/4) over |u| <= 3/16 Vref at D1 = 0.
+u = c0 + eta1 r + eta3 r^3 (units of Vref, r the noise-free residue without offset, u the sampled
+value vs less D1 Vref/4) over |u| <= 3/16 Vref at D1 = 0. u is taken after the input path because
+s1_input_gain scales the whole converter: the calibration measures the residue against the
+step, which the references make, and a correction that took the input-path gain out would step at
+every change of D1.
 
 `python3 scripts/model_run.py PARAMS` compiles the model, the bench and the logic into the folder
 given by --out, or $SIGNOFF_DIR, or a scratch folder, runs vvp on the file and prints sndr_db and

@@ -14,12 +14,12 @@ measure, or when a figure is missing, unreadable or still holds the deck's unfou
 | Deck | Circuit | Gives |
 |---|---|---|
 | amplifier | extracted stage-1 MDAC in its amplify phase with D1 = 0, its decode, bias and the stage-2 sampling network | every capacitor group, s1_c_*_x, s1_noise_uv |
-| conversion | extracted stage-1 MDAC with decode, clock generator, bias, ladder and the real stage 2 (250 fF, loaded by 125 fF) as its load, eight calibration conversions | s1_a0, s1_k3, s1_vos, s1_skew_ps |
+| conversion | the whole stage 1 (extracted MDAC, bootstraps, comparators, decode), clock generator, bias, ladder and the real stage 2 (250 fF, loaded by 125 fF) as its load; ten calibration conversions, then two of the input | s1_a0, s1_k3, s1_vos, s1_input_gain, s1_skew_ps |
 | thresholds | the six brolift_s1_comparator on the ladder and clock generator | s1_thr_1 to s1_thr_6 |
 | back_end | brolift_stage15 at 250, 125 and 60 fF, each from its own 25 ohm source and loaded by what the next stage samples | sK_gain, sK_k3, sK_vos |
 | back_end_noise | each Miller stage at 250, 125 and 60 fF in its amplify network | sK_noise_uv |
 | sampler | both bootstraps, both arrays, the switch cell, the decode, the amplifier as the source of vsum, the six comparators on the pins | samp_hd2, samp_hd3 |
-| transistor_gain | the whole stage 1 with bootstraps and sub-ADC and the real stage 2, +50 and -50 mV | transistor_gain (only with `--transistor-gain`) |
+| transistor_gain | the whole stage 1 with bootstraps and sub-ADC and the real stage 2, +50 and -50 mV in turn for eight clocks | transistor_gain and transistor_gain_after_preset (only with `--transistor-gain`) |
 
 The extracted MDAC is the first instance of the amplifier, conversion and transistor-gain decks,
 so a mismatch sample draws the same capacitors in all three. Each of those decks prints the drawn
@@ -36,20 +36,30 @@ value of six MIM units spread over the array, and the script fails if they diffe
   also carry the amplifier's transconductance current. s1_c_*_x is the whole summing-node
   capacitance less the fourteen groups, so it holds the amplifier input, the switches and the
   wiring with the amplifier biased as in the amplify phase.
-- Stage-1 amplifier. The conversion deck runs three mid-scale calibration conversions while the
-  CMFB reference loop settles and then levels 1, 64 and 127 with D1 = -3, 0 and +3, level 1 also
-  with the step added and level 127 with it subtracted. For each conversion the measured
-  capacitors give the summing-node difference as a + b·vout, and a Gauss-Newton fit finds 1/a0,
-  k3 and vos such that a + b·v = -(v/a0 + k3·v³) with v = vout - vos for all five residues. The
-  model is expected to add vos to the residue that it solves from the charge equation. The script
-  also prints each stepped pair's residue difference, the step in 10-bit LSB that it implies
-  against the span gain of the plain conversions, and the gain that the fitted charge equation
-  gives for inputs of +50 and -50 mV.
+- Stage-1 amplifier and input path. The conversion deck runs three mid-scale calibration
+  conversions while the CMFB reference loop settles, then levels 1, 64 and 127 with D1 = -3, 0 and
+  +3, level 1 also with the step added and level 127 with it subtracted, and levels 56 and 72 with
+  D1 = 0, whose residues of +-0.37 V lie at the edge of the range that conversions use. Then, with
+  calibration off, it converts +75 and -75 mV through the bootstraps, 25 ohm a side, the comparators
+  deciding, and reads the decision that the array applied from the p-side plates b1 to b6. For each
+  conversion the measured capacitors give the summing-node difference as a + g·c + b·vout, with c the
+  input's part (zero in calibration) and g the input-path gain, and a Gauss-Newton fit finds 1/a0,
+  k3, vos and g (s1_input_gain) such that a + g·c + b·v = -(v/a0 + k3·v³) with v = vout - vos for all
+  nine residues. The model is expected to add vos to the residue that it solves from the charge
+  equation. The script also prints each stepped pair's residue difference, the step in 10-bit LSB
+  that it implies against the span gain of the plain conversions at levels 1 and 127, and the gain
+  that the fitted model gives for inputs of +50 and -50 mV.
+- Transistor gain. With `--transistor-gain` a separate deck converts +50 and -50 mV in turn from the
+  second clock after PRESET to the ninth, with D1 = 0 from the comparators, and transistor_gain is
+  the residue difference of the eighth and ninth over 0.1 V. By then the reference loop of the
+  stage-1 CMFB has settled; the second and third clocks, which the stage1 testbench reads, give
+  transistor_gain_after_preset, 0.8% higher at ss_cold (failure note on the model against the
+  transistors).
 - Thresholds. Each comparator's differential input moves against its last decision by a step
   that halves every clock, 24 mV first, over seven decisions, which places it within 0.4 mV. A
   search that ends more than 47 mV from nominal, against its reach, fails the run.
 - Skew. s1_skew_ps is the time from p1e falling to cka rising, both at mid-supply, in the
-  conversion deck.
+  conversion deck, where cka drives the six comparators.
 - Back end. Each stage converts 0, 0.75, -0.55, 0.55 and -0.75 V, with D read from its own
   comparators, and res = g·(u + k3·u³) + vos with u = Vin - D·Vref/2 is fitted by least squares.
   The levels alternate in sign as residues do, because a Miller stage keeps about 0.2% of its last
@@ -66,7 +76,7 @@ value of six MIM units spread over the array, and the script fails if they diffe
 
 ## Figures
 
-The figures come from `make model-params` at commit 54416ff, which runs `signoff sim
+The figures come from `make model-params` on the commit that added the input conversions, which runs `signoff sim
 signoff/brolift.toml model_params --corner C` at tt, ss_cold and ff_hot, with the extracted stage-1
 MDAC and every other block on the schematic, and writes model/params. The fit scatter and the steps
 are from the runs' command logs.
@@ -79,15 +89,16 @@ are from the runs' command logs.
 | s1_c_p_st, s1_c_n_st (fF) | 33.689, 33.768 | 40.714, 40.833 | 27.637, 27.691 |
 | s1_c_p_cf, s1_c_n_cf (fF) | 268.85, 268.30 | 325.45, 323.78 | 220.39, 220.46 |
 | s1_c_p_x, s1_c_n_x (fF) | 143.8, 142.4 | 144.2, 144.3 | 144.1, 141.8 |
-| s1_a0 (V/V) | 80.98 | 64.93 | 78.25 |
-| s1_k3 (1/V²) | 0.00235 | 0.00194 | 0.00335 |
-| s1_vos (mV) | -0.538 | -1.014 | -1.149 |
-| stage-1 fit scatter (uV rms) | 137 | 902 | 143 |
-| step at level 1, level 127 (LSB) | 31.91, 31.94 | 32.29, 31.60 | 31.92, 31.80 |
-| gain of the charge equation, ±50 mV | 3.7372 | 3.6863 | 3.7167 |
+| s1_a0 (V/V) | 78.67 | 65.91 | 76.27 |
+| s1_k3 (1/V²) | 0.00175 | 0.00250 | 0.00284 |
+| s1_vos (mV) | -0.641 | -0.773 | -1.035 |
+| s1_input_gain | 0.9960 | 0.9992 | 0.9972 |
+| stage-1 fit scatter (uV rms) | 258 | 667 | 210 |
+| step at level 1, level 127 (LSB) | 31.93, 31.97 | 32.26, 31.61 | 31.90, 31.88 |
+| gain of the model, ±50 mV | 3.7154 | 3.6872 | 3.6999 |
 | s1_thr_1, _2, _3 (mV) | -506.4, -307.1, -102.6 | -500.4, -298.9, -90.6 | -500.4, -299.6, -99.6 |
 | s1_thr_4, _5, _6 (mV) | 102.6, 307.1, 506.4 | 90.6, 298.9, 499.6 | 99.6, 299.6, 500.4 |
-| s1_skew_ps | 23.7 | 39.0 | 7.6 |
+| s1_skew_ps | 73.4 | 106.1 | 53.9 |
 | s1_noise_uv | 309 | 266 | 146 |
 | s2, s3, s4 gain | 2.0003, 2.0006, 1.9977 | 1.9966, 1.9960, 1.9941 | 2.0018, 2.0020, 1.9966 |
 | s2, s3, s4 k3 (1/V²) | -0.0036, -0.0045, 0.0010 | 0.0096, 0.0122, 0.0175 | -0.0135, -0.0126, -0.0057 |
@@ -104,38 +115,40 @@ shared with other simulations, which can raise a figure by half:
 
 | Deck | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| conversion | 51 | 50 | 53 |
-| sampler | 83 | 82 | 85 |
-| amplifier | 6 | 5 | 3 |
-| back_end | 21 | 16 | 18 |
-| thresholds | 8 | 9 | 7 |
-| back_end_noise | 2 | 2 | 2 |
-| all decks | 170 | 163 | 168 |
+| conversion | 89 | 88 | 79 |
+| sampler | 87 | 71 | 67 |
+| amplifier | 4 | 5 | 2 |
+| back_end | 15 | 16 | 15 |
+| thresholds | 7 | 8 | 6 |
+| back_end_noise | 2 | 1 | 2 |
+| all decks | 204 | 189 | 171 |
 
 The runs do not meet the 90 CPU-seconds that a run may take in CI. The sampling network needs
 reltol = 1e-4, because at the default tolerance the held charge scatters by a few hundred
-microvolts, and at that tolerance its 10 clocks cost 80 to 200 s. A run at the default tolerance
-took 110 s and moved samp_hd3 by 40%. The stage-1 conversions cost 6 to 10 s a clock of the
-extracted MDAC with the real stage 2, and they need three clocks of settling ahead of the five
-that are fitted. Without the sampling network a run took 80 to 150 s in these and earlier runs.
+microvolts, and at that tolerance its 10 clocks cost 65 to 200 s. A run at the default tolerance
+took 110 s and moved samp_hd3 by 40%. The conversion deck runs sixteen clocks: four of PRESET, three
+of settling and nine conversions that are fitted. Alone on the machine a calibration conversion
+cost about 4 s and a conversion of the input about 10 s, because the bootstraps track; the deck
+took 44 s with the eight calibration conversions alone and no bootstraps or comparators. Without the
+sampling network a run took about 130 s in the model testbench's runs at tt.
 
 ## Open points
 
 - Memory. A Miller stage keeps part of its last residue: -0.55 V into stage 3 after +0.75 V gave
   a residue 0.31 mV above 2u, and after -0.75 V 2.32 mV below it, 2.74 mV in stage 4 (tt,
   schematic, a copy of the back_end deck with eight levels). The model has no term for it.
-- Stage 1 leaves 0.09 mV rms between its residues and the fitted charge equation at tt and at
-  ff_hot. The spread moves with the order of the conversions, by up to 0.3 mV for the same
-  conversion, and the first conversions after PRESET read up to 1.8 mV off while the CMFB
-  reference loop settles. With four mid-scale conversions ahead the scatter fell to 43 uV at tt,
-  for one clock more.
-- At ss_cold the raised step at level 1 is 32.26 LSB and the lowered step at level 127 is 31.57
-  LSB, 2.2% apart, against 0.2% at tt. The charge equation has one step weight, so the fit leaves
-  0.92 mV rms there. The cause has not been traced.
-- The charge equation with the fitted amplifier gives a gain of 3.7709 for +50 and -50 mV at tt,
-  and the transistor stage 1 converts them with 3.7563, 0.39% lower. The parameter file has no
-  linear gain of the sampling network, whose fundamental came out 0.26% under the applied
-  amplitude with the nominal capacitor ratio.
+- Stage 1 leaves 0.21 to 0.26 mV rms between its nine residues and the fitted model at tt and
+  ff_hot. The cubic does not follow the amplifier over the whole range: fitted to the calibration
+  levels alone it put the gain about zero 0.4% above the reference path's own at tt. The spread
+  also moves with the order of the conversions, by up to 1 mV for the same conversion, and the
+  first conversions after PRESET read up to 1.8 mV off while the CMFB reference loop settles.
+- At ss_cold the raised step at level 1 is 32.26 LSB and the lowered step at level 127 is 31.61
+  LSB, 2% apart, against 0.2% at tt. The charge equation has one step weight, so the fit leaves
+  0.67 mV rms there. The cause has not been traced.
+- The input-path gain is measured with DC inputs. The sampler deck's fundamental at 4.9 MHz,
+  scaled by the nominal capacitor ratio, came out 0.701, 0.710 and 0.705 V at tt, ss_cold and ff_hot
+  against 0.713 V applied; that scale ignores the measured capacitors, so these figures were not
+  compared with s1_input_gain, and the model has no gain term that depends on frequency.
 - Eight sampling phases fold the fifth harmonic onto the third, which the sampler testbench puts
   10 to 13 dB under the third.
 - Stages 5 to 7 share the figures of stage 4, so mismatch does not draw them apart.
