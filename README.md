@@ -36,8 +36,8 @@ sine on transistors at tt.
 
 ## Results
 
-Every figure below comes from ngspice, Icarus or the OpenROAD flow. Run L is `.ci/run` on a clean clone
-of commit 13e5ed7 with an empty HOME, which ran `make test` (238 passed) and `signoff run` on both
+Every figure below comes from ngspice, Icarus or the OpenROAD flow. Run P is `.ci/run` on a clean clone
+of commit b819b2b with an empty HOME, which ran `make test` (251 passed) and `signoff run` on both
 configurations; the table is brolift's spec/table.md with its Status column made more precise. Signoff
 labels every row of brolift "on the schematic", because most blocks are schematic netlists. The rows
 whose testbenches hold brolift_mdac1 (stage1, adc_dc, adc_sine, wakeup, powerdown, s1_cm, s1_match and
@@ -46,7 +46,7 @@ built from block simulations at the same corner and mismatch sample, with the ex
 rest on the schematic, and without the sampling network's harmonics (see signoff/pending). The loop,
 noise, sampler, stress and comparator testbenches build their parts from schematic cells.
 
-Run L ended SIGNOFF OPEN for brolift: 46 of its 52 rows were met, every row missed stands on
+Run P ended SIGNOFF OPEN for brolift: 47 of its 52 rows were met, every row missed stands on
 signoff/pending, and the three planted faults (a reversed step in the decode cell, the sign of the LMS
 update, a three-unit step group in the drawing) were caught. The wake-up row has no value, because at
 ss_cold the word toggles between two words one back-end step apart and the testbench finds no settled
@@ -54,7 +54,9 @@ word (doc/failures/wakeup-ss-cold-word-toggle.md); tt and ff_hot woke in 1.848 u
 PASS: DRC in KLayout and Magic, LVS, extraction, residue settling on the extracted block alone (25.3, 34.4
 and 18.1 ns at tt, ss_cold and ff_hot) and the planted layout fault. The transistor sine at tt gave
 58.17 dB for the 12-bit word, 57.65 dB for the 10-bit code and 2.41 mW. The engine's own run through
-stage 1 gave eight pairs within 0.69% of the model's prediction and every residue within 1.53 mV.
+stage 1 gave eight pairs within 0.51% of the model's prediction and every residue within 1.01 mV. The
+model's uncalibrated stage-1 gain came within 0.11%, 0.022% and 0.17% of the transistors' at tt, ss_cold
+and ff_hot.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
@@ -80,8 +82,8 @@ stage 1 gave eight pairs within 0.69% of the model's prediction and every residu
 | Largest code error over a full-scale DC staircase, start coefficients, endpoint fit | at most 16 LSB | 2.5411 LSB (ss_cold) | 1.27 to 2.5411 | met with stage 1 extracted |
 | SNDR of the transistor converter, 4.9 MHz at -1 dBFS, start coefficients | at least 56 dB | 58.166 dB (tt) | 58.166 to 58.166 | met with stage 1 extracted |
 | Active analog power at 10 MS/s | at most 11 mW | 2.4095 mW (tt) | 2.4095 to 2.4095 | met with stage 1 extracted |
-| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 57.006 dB (ff_hot sample 3) | 57.006 to 58.922 | met on the model, built from stage 1 extracted and the rest schematic |
-| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | 0.80363 % (ss_cold) | 0.36024 to 0.80363 | missed on the model, built from stage 1 extracted and the rest schematic |
+| SNDR after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 57.261 dB (ff_hot sample 3) | 57.261 to 59.154 | met on the model, built from stage 1 extracted and the rest schematic |
+| Model against transistors on uncalibrated first-stage residue gain | at most 0.5 % | 0.17365 % (ff_hot) | 0.021611 to 0.17365 | met on the model, built from stage 1 extracted and the rest schematic |
 | Failures of the self-checking calibration-engine bench | at most 0 count | 0 count (tt) | 0 to 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 count | 0 count (tt) | 0 to 0 | met |
 | Setup slack, slow corner, 5% derate | at least 0 ns | 5.5545 ns (tt) | 5.5545 to 5.5545 | met |
@@ -106,21 +108,25 @@ stage 1 gave eight pairs within 0.69% of the model's prediction and every residu
 | Stage-1 output common mode against VCM where stage 2 samples, input common mode 0.85 and 0.95 V | at most 20 mV | 22.538 mV (ss_cold vincm=0.85) | 8.8653 to 22.538 | missed with stage 1 extracted |
 | Smallest room of a stage-1 threshold to the edge of its 100 mV redundancy, against a 30 mV 3-sigma comparator offset | at least 30 mV | 77.214 mV (ss_cold vincm=0.95) | 77.214 to 99.862 | met with stage 1 extracted |
 | Smallest room of a stage-2 threshold to the edge of its 200 mV redundancy, at the stage-1 output common mode, against a 30 mV 3-sigma comparator offset | at least 30 mV | 163.89 mV (ss_cold vincm=0.85) | 163.89 to 199.9 | met with stage 1 extracted |
-| SNDR of the 10-bit code after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 55.561 dB (ff_hot sample 3) | 55.561 to 57.107 | missed on the model, built from stage 1 extracted and the rest schematic |
+| SNDR of the 10-bit code after calibration, 4.9 MHz at -1 dBFS, with mismatch (model) | at least 56 dB | 55.916 dB (ff_hot sample 3) | 55.916 to 57.106 | missed on the model, built from stage 1 extracted and the rest schematic |
 | Calibration step on the capacitors that the model's block simulations measure, input-referred (nominal 32) | at least 31, at most 33 LSB | 32.184 LSB (ff_hot) | 32.122 to 32.184 | met on the model, built from stage 1 extracted and the rest schematic |
 | Clocks from the calibration start to the end of cal_busy (model) | at most 8200 clocks | 8200 clocks (tt) | 8200 to 8200 | met on the model, built from stage 1 extracted and the rest schematic |
-| Largest error of the calibrated stage-1 correction over the residue range, in percent of the ideal (model) | at most 0.5 % | 0.56674 % (ff_hot) | 0.37031 to 0.56674 | missed on the model, built from stage 1 extracted and the rest schematic |
-| Stage-1 residue difference of each calibration pair that the engine drives, against the model's prediction | at most 2 % | 0.686 % (tt) | 0.686 to 0.686 | met with stage 1 extracted, against the model |
-| Stage-1 residue of each calibration conversion that the engine drives, against the model's prediction | at most 10 mV | 1.532 mV (tt) | 1.532 to 1.532 | met with stage 1 extracted, against the model |
+| Largest error of the calibrated stage-1 correction over the residue range, in percent of the ideal (model) | at most 0.5 % | 0.64611 % (ff_hot) | 0.33556 to 0.64611 | missed on the model, built from stage 1 extracted and the rest schematic |
+| Stage-1 residue difference of each calibration pair that the engine drives, against the model's prediction | at most 2 % | 0.5063 % (tt) | 0.5063 to 0.5063 | met with stage 1 extracted, against the model |
+| Stage-1 residue of each calibration conversion that the engine drives, against the model's prediction | at most 10 mV | 1.014 mV (tt) | 1.014 to 1.014 | met with stage 1 extracted, against the model |
 
-Run L took 227 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 42 minutes of wall
+Run P took 315 CPU-minutes (user plus system time of GNU time around `.ci/run`) and 54 minutes of wall
 time on 8 cores with nothing else running, against the 190 CPU-minutes that CI may use with the model
-and the flow. Earlier runs on the circuits before the summing-node switches were widened took 180 to 290
-CPU-minutes (runs H, I, J and K), so the figure moves by a third from run to run on these machines. The
-breakdown by testbench was not recorded. The staircase and wake-up testbenches keep ngspice's trtol at 1
-with the logic's inputs at once, because with the stage-1 tail the staircase stepped back behind the
-logic with its inputs 20 ns late. The sine and power-down testbenches keep trtol at 7. The budget stays
-on the pending list.
+and the flow. Run L, on the same circuits before the model's stage-1 fit took conversions of the input,
+took 227, and earlier runs took 180 to 290 CPU-minutes (runs H to N), so the figure moves by a third
+from run to run on these machines. In run P the conversion deck of the model's block simulations, which
+now holds the bootstraps and comparators and converts two inputs and two more calibration levels, took
+103 to 127 CPU-seconds in each of the 28 runs that simulate it (model, model_gain and cal_drive); alone
+on the machine it took 113 s, against 37 s for the deck before. The rest of the breakdown by testbench
+was not recorded. The staircase and wake-up testbenches keep ngspice's trtol at 1 with the logic's
+inputs at once, because with the stage-1 tail the staircase stepped back behind the logic with its
+inputs 20 ns late. The sine and power-down testbenches keep trtol at 7. The budget stays on the pending
+list.
 
 ## Pins
 
@@ -174,7 +180,8 @@ check and extract; `make signoff` draws it first. `make sine` converts the 4.9 M
 at tt and writes its spectrum to doc/plots/adc_sine_spectrum.png. After `make signoff`, `make dc-plot`
 and `make settling-plot` draw the staircase error and the stage-1 settling of each corner, and
 `python3 scripts/datasheet_table.py build/signoff/brolift/spec/values.csv` writes the results table of
-doc/datasheet.md. The plots and the table in doc/ come from run L.
+doc/datasheet.md. The table in doc/ comes from run P, the transistor plots from run L, whose figures run P
+repeats to the digits of the table, and the model plots from `make model-plots` at commit 4291d58.
 
 Longer runs outside CI, whose results are recorded in doc/:
 

@@ -76,7 +76,7 @@ value of six MIM units spread over the array, and the script fails if they diffe
 
 ## Figures
 
-The figures come from `make model-params` on the commit that added the input conversions, which runs `signoff sim
+The figures come from `make model-params` at commit 4291d58, which runs `signoff sim
 signoff/brolift.toml model_params --corner C` at tt, ss_cold and ff_hot, with the extracted stage-1
 MDAC and every other block on the schematic, and writes model/params. The fit scatter and the steps
 are from the runs' command logs.
@@ -127,10 +127,10 @@ The runs do not meet the 90 CPU-seconds that a run may take in CI. The sampling 
 reltol = 1e-4, because at the default tolerance the held charge scatters by a few hundred
 microvolts, and at that tolerance its 10 clocks cost 65 to 200 s. A run at the default tolerance
 took 110 s and moved samp_hd3 by 40%. The conversion deck runs sixteen clocks: four of PRESET, three
-of settling and nine conversions that are fitted. Alone on the machine a calibration conversion
-cost about 4 s and a conversion of the input about 10 s, because the bootstraps track; the deck
-took 44 s with the eight calibration conversions alone and no bootstraps or comparators. Without the
-sampling network a run took about 130 s in the model testbench's runs at tt.
+of settling and nine conversions that are fitted. Alone on the machine it took 113 s, against 37 s
+for the deck before, with eight calibration conversions and no bootstraps or comparators, measured
+one after the other. Without the sampling network a run of the block simulations took 139 to 188 s
+in the model testbench's 27 runs of run P (`.ci/run` on commit b819b2b).
 
 ## Open points
 

@@ -44,7 +44,7 @@ row's, model against transistors.
 
 The conversions of the input cost more than twice the CPU of a calibration conversion, because the
 bootstraps track: alone on the machine, the conversion deck with four of them took 91 s against 44 s
-for the eight-conversion deck before.
+for the eight-conversion deck before, measured one after the other.
 
 ## Fix
 
@@ -62,3 +62,12 @@ for the eight-conversion deck before.
 
 The input-path gain came out 0.9960 at tt, 0.9992 at ss_cold and 0.9972 at ff_hot, and a0 78.7, 65.9
 and 76.3.
+
+## After the fix
+
+Run P (`.ci/run` on a clean clone of commit b819b2b) gave 0.106%, 0.022% and 0.174% at tt, ss_cold
+and ff_hot. The refitted amplifier moved the other model rows: the 10-bit SNDR with mismatch went from
+55.97, 56.1 and 55.56 dB (run L) to 55.95, 56.58 and 55.92 dB, and the coefficient error after
+calibration from 0.49%, 0.37% and 0.57% to 0.42%, 0.34% and 0.65%, which misses at ff_hot by more than
+before. The conversion deck costs about three times its old CPU: 103 to 127 s in each of the 28 runs of
+run P that simulate it, and 113 s alone on the machine against 37 s for the deck before.
