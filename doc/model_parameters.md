@@ -143,8 +143,8 @@ in the model testbench's 27 runs of run P (`.ci/run` on commit b819b2b).
   also moves with the order of the conversions, by up to 1 mV for the same conversion, and the
   first conversions after PRESET read up to 1.8 mV off while the CMFB reference loop settles.
 - At ss_cold the raised step at level 1 is 32.26 LSB and the lowered step at level 127 is 31.61
-  LSB, 2% apart, against 0.2% at tt. The charge equation has one step weight, so the fit leaves
-  0.67 mV rms there. The cause has not been traced.
+  LSB, 2% apart, against 0.2% at tt. The charge equation has one step weight, and the fit leaves
+  0.67 mV rms over its nine residues there. The cause has not been traced.
 - The input-path gain is measured with DC inputs. The sampler deck's fundamental at 4.9 MHz,
   scaled by the nominal capacitor ratio, came out 0.701, 0.710 and 0.705 V at tt, ss_cold and ff_hot
   against 0.713 V applied; that scale ignores the measured capacitors, so these figures were not

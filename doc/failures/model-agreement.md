@@ -10,7 +10,7 @@ ss_cold. With the 16 um summing-node switches, CI run L gave 0.53% at tt (model 
 
 ## Cause
 
-Two faults, one on each side of the comparison.
+Three faults: two in the model and one in the transistor reading that it was held to.
 
 - The amplifier fit. The model's stage 1 is the charge equation with the measured capacitors and an
   amplifier curve v/a0 + k3 v^3 fitted to five calibration conversions, whose residues lie at 0,
@@ -37,9 +37,10 @@ row's, model against transistors.
 | Attempt | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Run L, for reference | 0.53% | 0.80% | 0.36% |
-| Six input conversions (+-75 mV about the middles of D1 = 0, 2 and -2) fitted with the five calibration conversions and an input-path gain; transistor gain still in clocks 2 and 3 | 0.056% | 0.75% | 0.019% |
-| The same with four input conversions (D1 = 0, +2, -2), transistor gain read in clocks 8 and 9 | 0.21% | 0.004% | 0.098% |
-| Two input conversions at D1 = 0: the amplifier came from the calibration levels alone, and the input-path gain took up its error (0.9957 at tt) | 0.12% | 0.010% | 0.11% |
+| Six input conversions (+-75 mV about the middles of D1 = 0, 2 and -2) and levels 56 and 72 at D1 = 0, fitted with the five calibration conversions and an input-path gain; transistor gain still in clocks 2 and 3 | 0.056% | 0.75% | 0.019% |
+| Four input conversions (D1 = 0, +2, -2) and levels 56 and 72, transistor gain read in clocks 8 and 9 | 0.23% | 0.024% | 0.105% |
+| The same without levels 56 and 72 | 0.21% | 0.004% | 0.098% |
+| Two input conversions at D1 = 0 without levels 56 and 72: the amplifier came from the calibration levels alone, and the input-path gain took up its error (0.9957 at tt) | 0.12% | 0.010% | 0.11% |
 | Two input conversions at D1 = 0 and calibration levels 56 and 72 at D1 = 0 (kept) | 0.106% | 0.022% | 0.174% |
 
 The conversions of the input cost more than twice the CPU of a calibration conversion, because the
