@@ -502,6 +502,15 @@ Rn{index} thn{index}_s thn{index} 25""", arguments
 THRESHOLD_TAPS = [("t065", "t115"), ("t075", "t105"), ("t085", "t095"),
                   ("t095", "t085"), ("t105", "t075"), ("t115", "t065")]
 
+# Both bootstraps on the input pins, each driving the bottom plates of its side's array.
+BOOTSTRAPS = """\
+Xbootp vinp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 trk pd vdda 0 brolift_bootstrap
+Xbootn vinn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 trk pd vdda 0 brolift_bootstrap"""
+
+# The six comparators on the input pins, driving the decision lines of the decode.
+SUB_ADC = [f"Xcmp{index} vinp vinn {refp} {refn} vcm p1 p1b p2 cka d1_{index} d1_{index}b vdda 0 brolift_s1_comparator"
+           for index, (refp, refn) in enumerate(THRESHOLD_TAPS)]
+
 
 def clock_sources(preset_end):
     return "\n".join([
@@ -589,11 +598,9 @@ def conversion_deck(paths, devices):
         lines += [f"V{name} {name}_s 0 {logic_pwl(points)}",
                   f"R{name} {name}_s {name} 50"]
     lines += ["", "* REST OF STAGE 1",
-              "Xbootp vinp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 trk pd vdda 0 brolift_bootstrap",
-              "Xbootn vinn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 trk pd vdda 0 brolift_bootstrap",
+              BOOTSTRAPS,
               DECODE]
-    for index, (refp, refn) in enumerate(THRESHOLD_TAPS):
-        lines.append(f"Xcmp{index} vinp vinn {refp} {refn} vcm p1 p1b p2 cka d1_{index} d1_{index}b vdda 0 brolift_s1_comparator")
+    lines += SUB_ADC
     lines += ["", "* STAGE 2", "* The real stage 2 loads the residue.", STAGE2, ""]
 
     saves = ["resp", "resn", "p1e", "cka", "vdda"] + DECISION_PLATES
@@ -830,8 +837,7 @@ def sampler_deck(paths):
              "* CLOCKS, BIAS AND LADDER", clock_sources(2 * PERIOD + 0.5e-9), "",
              "Vhi hi_s 0 {vdd}", "Rhi hi_s hi 50", "Vlo lo_s 0 0", "Rlo lo_s lo 50", "",
              "* SAMPLING NETWORK",
-             "Xbootp vinp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 trk pd vdda 0 brolift_bootstrap",
-             "Xbootn vinn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 trk pd vdda 0 brolift_bootstrap",
+             BOOTSTRAPS,
              "Xarrp sp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 pst vcm 0 brolift_s1_array",
              "Xarrn sn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 nst vcm 0 brolift_s1_array",
              DECODE.replace("cal cal_step cal_down", "lo lo lo")
@@ -883,15 +889,13 @@ def transistor_gain_deck(paths, devices):
              "Rinp inp_s vinp 25", "Rinn inn_s vinn 25", "",
              "* CLOCKS, BIAS AND LADDER", clock_sources(PERIOD + 0.5e-9), "",
              "* REST OF STAGE 1",
-             "Xbootp vinp pb1 pb2 pb3 pb4 pb5 pb6 pb7 pc8 pc4 pc2 pc1 pc0 trk pd vdda 0 brolift_bootstrap",
-             "Xbootn vinn nb1 nb2 nb3 nb4 nb5 nb6 nb7 nc8 nc4 nc2 nc1 nc0 trk pd vdda 0 brolift_bootstrap",
+             BOOTSTRAPS,
              "Vlo lo_s 0 0", "Rlo lo_s lo 50",
              DECODE.replace("cal cal_step cal_down", "lo lo lo")
              .replace("cal_level6 cal_level5 cal_level4 cal_level3 cal_level2 cal_level1 cal_level0",
                       "lo lo lo lo lo lo lo")
              .replace("cal_d1_5 cal_d1_4 cal_d1_3 cal_d1_2 cal_d1_1 cal_d1_0", "lo lo lo lo lo lo")]
-    for index, (refp, refn) in enumerate(THRESHOLD_TAPS):
-        lines.append(f"Xcmp{index} vinp vinn {refp} {refn} vcm p1 p1b p2 cka d1_{index} d1_{index}b vdda 0 brolift_s1_comparator")
+    lines += SUB_ADC
     lines += ["", "* STAGE 2", STAGE2]
     control = [".control", "set num_threads=1", "option klu", fingerprint_lines(devices),
                "save resp resn", f"tran 0.5n {(2 + len(GAIN_INPUTS)) * PERIOD * 1e9:g}n 0 2n",
